@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := closed_loop dm_loop cm_loop gain_error offset output_cm supply transient noise settling
+CORNERS := tt slow_cold slow_hot fast_cold
+DEPS := build/.deps
+
+.PHONY: test unit signoff tt headroom devices first-pass rule-ota
+
+test: unit signoff
+
+unit: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(DEPS)
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+tt: $(DEPS)
+	@for bench in $(BENCHES); do signoff sim signoff/cusp_transit.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; done
+
+headroom: $(DEPS)
+	@for corner in $(CORNERS); do signoff sim signoff/cusp_transit.toml headroom --corner $$corner | grep '^headroom' || exit 1; done
+
+devices: $(DEPS)
+	$(PYTHON) migration/device_table.py --corner tt
+
+first-pass: $(DEPS)
+	$(PYTHON) migration/first_pass.py
+
+rule-ota: $(DEPS)
+	signoff sim signoff/cusp_transit.toml rule_ota --corner tt
+
+$(DEPS):
+	$(PYTHON) -m pip install -q numpy pytest
+	mkdir -p build && touch $@

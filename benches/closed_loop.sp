@@ -1,0 +1,25 @@
+closed-loop bandwidth of the differential gain
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cusp_transit.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.7
+vsp sp cm dc 0 ac 0.5
+vsn sn cm dc 0 ac -0.5
+xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+.control
+set num_threads=1
+ac dec 40 1k 100meg
+let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+meas ac g_low find gain at=1k
+let g_3db = g_low/sqrt(2)
+meas ac f_3db when gain=g_3db fall=1
+meas ac g_peak max gain
+let bw_mhz = f_3db/1e6
+let peaking_db = db(g_peak/g_low)
+echo "bw_mhz = $&bw_mhz"
+echo "peaking_db = $&peaking_db"
+.endc
+.end

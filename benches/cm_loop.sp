@@ -1,0 +1,34 @@
+common-mode loop gain by double injection between vcmfb_out and vcmfb_in
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.7
+vsp sp cm 0
+vsn sn cm 0
+xbias iref vbn vdd 0 cusp_bias
+xfb inp inn sum_p sum_n outp outn 0 cusp_fbnet
+xcore sum_p sum_n outp outn vocm vcmfb_out vcmfb_in vbn vdd 0 cusp_core
+
+* break between the error amplifier and the load gates
+vinj vcmfb_in vcmfb_out dc 0 ac 1
+iinj 0 vcmfb_out dc 0 ac 0
+
+.control
+set num_threads=1
+ac dec 40 10 1g
+let tv = -v(vcmfb_out) / v(vcmfb_in)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+let ti = -(1 + i(vinj)) / i(vinj)
+let tv = ac1.tv
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tv_re tv_im ti_re ti_im
+.endc
+.end

@@ -1,0 +1,38 @@
+differential loop gain by double injection at the summing nodes
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.7
+vsp sp cm 0
+vsn sn cm 0
+xbias iref vbn vdd 0 cusp_bias
+xfb inp inn sum_p sum_n outp outn 0 cusp_fbnet
+xcore in_p in_n outp outn vocm vcmfb vcmfb vbn vdd 0 cusp_core
+
+* break between the feedback network and the ota inputs
+vinj_p in_p sum_p dc 0 ac 1
+iinj_p 0 sum_p dc 0 ac 0
+vinj_n in_n sum_n dc 0 ac 1 180
+iinj_n 0 sum_n dc 0 ac 0 180
+
+.control
+set num_threads=1
+ac dec 40 10 1g
+let tv = -(v(sum_p) - v(sum_n)) / (v(in_p) - v(in_n))
+alter @vinj_p[acmag] = 0
+alter @vinj_n[acmag] = 0
+alter @iinj_p[acmag] = 1
+alter @iinj_n[acmag] = 1
+ac dec 40 10 1g
+let ti = -(2 + i(vinj_p) - i(vinj_n)) / (i(vinj_p) - i(vinj_n))
+let tv = ac1.tv
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tv_re tv_im ti_re ti_im
+.endc
+.end

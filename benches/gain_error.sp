@@ -1,0 +1,25 @@
+closed-loop dc gain against 4, pin to pin
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cusp_transit.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.6
+vd vd 0 0
+esp sp cm vd 0 0.5
+esn sn cm vd 0 -0.5
+xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+.control
+set num_threads=1
+foreach vicm 0.6 0.8
+  alter vcm dc = $vicm
+  dc vd -0.1 0.1 0.2
+  let vod = v(outp) - v(outn)
+  let vid = v(inp) - v(inn)
+  let slope = (vod[1] - vod[0]) / (vid[1] - vid[0])
+  let error_pct = (slope / 4 - 1) * 100
+  echo "error_pct = $&error_pct"
+end
+.endc
+.end

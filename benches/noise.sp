@@ -1,0 +1,23 @@
+input-referred noise, 1 khz to 1 mhz
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cusp_transit.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.7
+vd vd 0 dc 0 ac 1
+esp sp cm vd 0 0.5
+esn sn cm vd 0 -0.5
+xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+.control
+set num_threads=1
+* the totals come out in volts rms, not volts squared
+noise v(outp,outn) vd dec 20 1k 1meg
+setplot noise2
+let vn_uvrms = inoise_total * 1e6
+let out_uvrms = onoise_total * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+echo "out_uvrms = $&out_uvrms"
+.endc
+.end

@@ -1,0 +1,22 @@
+input-referred offset at zero input
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cusp_transit.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.8
+vd vd 0 0
+esp sp cm vd 0 0.5
+esn sn cm vd 0 -0.5
+xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+.control
+set num_threads=1
+dc vd -0.01 0.01 0.01
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+let slope = (vod[2] - vod[0]) / (vid[2] - vid[0])
+let vos_mv = -1000 * vod[1] / slope
+echo "vos_mv = $&vos_mv"
+.endc
+.end

@@ -1,0 +1,27 @@
+output common mode less vocm over the input range
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cusp_transit.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.6
+vd vd 0 0
+esp sp cm vd 0 0.5
+esn sn cm vd 0 -0.5
+xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+.control
+set num_threads=1
+foreach vicm 0.6 0.7 0.8
+  alter vcm dc = $vicm
+  dc vd -0.1 0.1 0.1
+  let error = 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))
+  let e0 = error[0]
+  let e1 = error[1]
+  let e2 = error[2]
+  echo "error_mv = $&e0"
+  echo "error_mv = $&e1"
+  echo "error_mv = $&e2"
+end
+.endc
+.end

@@ -1,0 +1,21 @@
+settling of a 400 mv differential output step
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cusp_transit.spice
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.7
+vsp sp cm pwl(0 -25m 2u -25m 2.01u 25m)
+vsn sn cm pwl(0 25m 2u 25m 2.01u -25m)
+xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+.options method=gear reltol=1e-5
+.control
+set num_threads=1
+tran 1n 6u 0 2n
+let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vod
+.endc
+.end

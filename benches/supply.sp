@@ -1,0 +1,20 @@
+supply current after power-up, reference excluded
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cusp_transit.spice
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vcm cm 0 0.7
+vsp sp cm 0
+vsn sn cm 0
+xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 10n 20u
+meas tran idd avg i(vdd) from=15u to=20u
+let idd_ua = abs(idd) * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,23 @@
+power-up, then a differential sine through the source impedance
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/cusp_transit.spice
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vcm cm 0 0.7
+vsp sp cm sin(0 25m 50k 20u)
+vsn sn cm sin(0 -25m 50k 20u)
+xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 10n 80u 0 20n
+let vid = v(inp) - v(inn)
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata tran.dat vid vod voc
+.endc
+.end

@@ -1,0 +1,262 @@
+Migration
+=========
+
+The OTA of cusp-transit starts from the two-stage Miller OTA of Laker and
+Sansen in its 3 um, 5 V sizing, as given in Table 3, design (1), of
+Galup-Montoro, Schneider and Coitinho, "Resizing Rules for MOS Analog-Design
+Reuse" (IEEE Design & Test of Computers, 2002). It is moved to sg13_lv devices
+by the channel-length resizing of that paper (sidebar "Redesign equations",
+equations A3 to A5). The rule-sized first pass below is generated, simulated
+and kept as a reference for the tuned design.
+
+Original design
+---------------
+
+The 3 um process is known only through Table 3, design (1). I_S per square
+is I_D / (i_f W/L) of each device, and it falls in two groups of about 7.0 nA
+and 20 nA. Their ratio of 2.9 is that of electron to hole mobility, so the
+original has a pMOS input pair (M1, M2), a pMOS tail (M7) with its bias diode
+(M8) and a pMOS second-stage source (M5). The loads (M3, M4) and the
+second-stage driver (M6) are nMOS.
+
+====== ==== ====== ====== ======== ===== ===================
+device kind W (um) L (um) I_D (uA) i_f   I_S per square (nA)
+====== ==== ====== ====== ======== ===== ===================
+M1, M2 pMOS 26     16     1.25     110   6.99
+M3, M4 nMOS 10     10     1.25     62.5  20.0
+M5     pMOS 55     5      22.3     275   7.37
+M6     nMOS 115    5      22.3     47    20.6
+M7, M8 pMOS 13     10     2.5      275   6.99
+====== ==== ====== ====== ======== ===== ===================
+
+The Miller capacitor is 1 pF with no nulling resistor, and the load is 10 pF
+with 100 kOhm. Table 4 of the paper gives 73 dB of gain, 65 degrees of phase
+margin, 1.00 MHz of gain-bandwidth and 27 uA of total current.
+
+Resizing rules
+--------------
+
+``cusp_transit.resize`` applies A3 to A5 to a list of devices. The device with
+the lowest inversion level is fully scaled (L divided by K_L), and A3 gives its
+new inversion level. A4 then gives the current factor K_I, which every branch
+current takes. Each other device gets its own length factor K'_L from A5 and
+keeps its place in the inversion scale. Widths follow W K_V^2 K'_L / K_ox.
+The fully scaled device takes K_L itself rather than the value A5 returns for
+it. ::
+
+    python3 -m cusp_transit.resize --k-v KV --k-ox KOX --k-l KL --k-mu KMU DEVICES.csv
+
+DEVICES.csv has the columns name, w_um, l_um, id_ua and i_f, and an optional
+k_mu column that overrides ``--k-mu`` for its device. The resized devices are
+printed as CSV with the same five columns, and K_I goes to standard error.
+``--k-i`` replaces the K_I of A4, to follow a published chain that rounds it.
+
+The tool exits non-zero and names the device when an inversion level is
+missing, unreadable, zero or negative, when the denominator of A5 (the resized
+sqrt(1 + i_fN) - 1) is zero or negative, and when K'_L exceeds K_L. With K_I
+= 0.61, K_V = 1.5 and K_mu = 1.6 the denominator is zero at i_f = 39.7.
+Because the denominator does not depend on K_mu, a device only reaches these
+cases with a rounded K_I or with a K_mu of its own that is larger than that of
+the fully scaled device.
+
+The paper's example is the tool's test. With i_f = 47, K_L = 8.6, K_mu = 1.6
+and K_V = 1.5, A3 gives i_fN = 0.273 and A4 gives K_I = 0.604, printed 0.61 in
+the paper.
+
+======== ================== ================== =============
+i_f      K'_L, K_I = 0.61   K'_L, K_I = 0.604  paper
+======== ================== ================== =============
+62.5     5.08               5.23               5.1
+110      3.68               3.73               3.7
+275      3.00               3.03               3.0
+======== ================== ================== =============
+
+The unrounded chain is within 2 % of the lengths and widths of Table 3, design
+(3), except the fully scaled M6, whose 0.581 um is printed as 0.60. Table 3
+gives M5 and M6 11.3 uA, but K_I times 22.3 uA is 13.5 uA. The tests keep this
+as an expected failure rather than adjust the rule to the table.
+
+sg13_lv devices
+---------------
+
+n and I_S come from the testbench ``devices``, a gate sweep from -0.3 V to
+1.2 V in 5 mV steps of sg13_lv_nmos and sg13_lv_pmos with W = 10 L, the drain
+at VDD/2 and the source at 0. The pMOS is mirrored (gate and drain negative).
+Fingers are 5 um wide or less, because the model gives about 30 % less
+current for a single pMOS finger 40 um wide than for four of 10 um. The current is
+read at the source, to keep drain leakage out.
+
+The slope factor is n = 1/(phi_t max(gm/Id)), taken at the weak-inversion peak
+of gm/Id. The peak is sought only down to i_f of about 3e-4, because gate
+leakage bends the curve below that. I_S is a third of the current where gm/Id
+has fallen to 2/3 of the peak, which is i_f = 3 in the ACM model. The gate
+voltage there is the ACM threshold, where the pinch-off voltage equals the
+source voltage. The table is ``migration/devices_tt.csv``, made by ::
+
+    python3 migration/device_table.py --corner tt
+
+which runs ``signoff sim signoff/cusp_transit.toml devices --corner tt`` and
+extracts from the figures that the deck prints. The other corners are made
+with ``--corner``, and only tt has been run.
+
+====== ====== ===== ==================== ============================
+L (um) kind   n     I_S per square (nA)  gate voltage at i_f = 3 (V)
+====== ====== ===== ==================== ============================
+0.13   nMOS   1.399 115.2                0.454
+0.5    nMOS   1.244 188.1                0.282
+1      nMOS   1.226 197.1                0.253
+2      nMOS   1.219 200.4                0.234
+4      nMOS   1.216 201.9                0.220
+8      nMOS   1.215 203.0                0.209
+0.13   pMOS   1.479 90.1                 0.456
+0.5    pMOS   1.250 56.5                 0.392
+1      pMOS   1.225 54.9                 0.379
+2      pMOS   1.214 53.3                 0.372
+4      pMOS   1.210 51.9                 0.368
+8      pMOS   1.209 51.0                 0.367
+====== ====== ===== ==================== ============================
+
+The nMOS threshold falls with length and the pMOS threshold less so, as the
+process specification states. Values between lengths are interpolated in log
+L.
+
+Scale factors
+-------------
+
+======== ======================= ==============================================
+factor   value                   how it is found
+======== ======================= ==============================================
+K_V      1.581                   K_V^2 = 2.5 is the transconductance scale,
+                                 (GB C) of cusp-transit over (GB C) of the
+                                 original: 10 MHz into 2.5 pF against 1 MHz
+                                 into 10 pF
+K_ox     18.75                   oxide thickness, 42 nm over 2.24 nm
+K_L      23.08                   minimum length, 3 um over 0.13 um
+K_mu     0.647 to 0.688 (M1,     K_ox times the ratio of I_S per square of the
+         M2, M5, M7, M8), 6.77   3 um device to that of its sg13_lv kind at the
+         (M3, M4), 5.00 (M6)     new length
+K_I      0.648                   A3 and A4 at M6, the lowest inversion level
+Cc       0.25 pF                 1 pF scaled with the load, 2.5 pF over 10 pF
+======== ======================= ==============================================
+
+The load of 2.5 pF is the 2 pF of the specification plus about 0.5 pF for the
+feedback network (Cf and the capacitance of the rppd units). K_V^2 scales every
+transconductance, and Cc follows the load, so the gain-bandwidth scales by
+10 and the ratios that set the phase margin are kept.
+
+cusp-transit has an nMOS input pair, so every device changes kind. K_mu is
+taken per device from its pairing (3 um pMOS to sg13_lv nMOS, 3 um nMOS to
+sg13_lv pMOS). I_S per square is mu n C'ox phi_t^2/2, so its ratio gives
+K_ox/K_mu directly (3.75 for M6, 2.77 for M3 and M4, 27 to 29 for the rest).
+The n of the 3 um process is unknown and is taken equal to that of sg13_lv,
+so the ratio of the slope factors is folded into K_mu. Because K_mu depends
+on the new length and the length on K_mu, the two are iterated until the
+lengths settle.
+
+Rule-sized first pass
+---------------------
+
+``migration/first_pass.py`` reads Table 3, design (1), from
+``migration/table3_design1.csv`` and the device table, sizes every device and
+writes the subcircuit ``cusp_rule_ota`` to ``migration/ota_first_pass.spice``
+with the sizes in ``migration/first_pass.csv``. ::
+
+    python3 migration/first_pass.py
+
+It is the single-ended Miller OTA of the original with every kind flipped: an
+nMOS input pair, tail, bias diode and second-stage sink, pMOS loads and a pMOS
+second-stage driver. Cc is a cap_cmim of 12.91 um by 12.91 um, and there is
+no nulling resistor, as in the original. Drawn lengths are rounded to 10 nm
+and fingers to 10 nm of width with 5 um or less each. No length fell below
+0.13 um, so none was clamped.
+
+====== ========== ====== ======= ======= ====== ======== ======== ======== ========
+device new kind   K_mu   K'_L    W (um)  L (um) I_D (uA) i_f      W drawn  fingers
+====== ========== ====== ======= ======= ====== ======== ======== ======== ========
+M1, M2 nMOS       0.647  2.50    8.65    6.41   0.810    2.96     8.64     2
+M3, M4 pMOS       6.77   12.0    16.06   0.830  0.810    0.757    16.04    4
+M5     nMOS       0.688  2.05    15.00   2.44   14.46    11.7     15.00    4
+M6     pMOS       5.00   23.08   353.8   0.217  14.46    0.114    353.6    71
+M7, M8 nMOS       0.648  1.99    3.44    5.04   1.621    11.7     3.44     1
+====== ========== ====== ======= ======= ====== ======== ======== ======== ========
+
+The testbench ``rule_ota`` runs the first pass open loop at 1.2 V with a 2 pF
+load and no resistive load. A bench current of 1.62 uA (M8's current) feeds
+ibias from its own supply, so the supply current excludes it. The input
+common mode is 0.6 V, and the inverting input follows the output through
+10 MOhm and 1 F, so the operating point is found in open loop while the input
+is an AC ground above about 1e-8 Hz. The figures below are from the
+schematic at tt (27 C), from one run of ::
+
+    signoff sim signoff/cusp_transit.toml rule_ota --corner tt
+
+================== ================== =================================
+figure             rule-sized, tt     original (Table 4, design (1))
+================== ================== =================================
+DC gain            65.6 dB            73 dB
+unity-gain freq.   6.41 MHz           1.00 MHz
+phase margin       49.9 deg           65 deg
+supply current     15.0 uA            27 uA
+================== ================== =================================
+
+The output sits at 0.601 V and the first-stage output at 0.904 V. At that
+operating point (read with ngspice's show command from the same deck, run
+outside signoff) the input pair has gm = 17.5 uS, which with Cc alone would
+give 11 MHz. M6 adds 0.13 pF of gate-drain overlap across Cc, so the
+unity-gain frequency falls short of the 10 MHz that the scaling aims at, and
+the phase margin is lower than the original's. The rule keeps each device's
+f_T, while the specification asks for ten times the original bandwidth, so
+parasitic capacitance weighs more than in the 3 um design. The input pair
+runs at 0.81 uA, far below what the noise budget needs.
+
+Assumptions
+-----------
+
+- The gate oxide of the 3 um process is taken as 42 nm, since neither
+  reference gives it. With the paper's K_ox of 5.5 it puts the 0.35 um oxide
+  near 7.6 nm, a usual figure for that node. K_ox and through it every K_mu
+  scale with this value.
+- The slope factor of the 3 um process equals that of sg13_lv.
+- The feedback network adds about 0.5 pF to the 2 pF load.
+- The original's gain-bandwidth and load are those of Table 4 and Table 3,
+  design (1).
+- Only the tt device table has been made, and the first pass has been
+  simulated only at tt, on the schematic.
+
+Tuned design
+------------
+
+The tuned first cut and its changes from the rule-sized first pass are
+described below.
+
+The tuned first cut keeps the two-stage Miller topology of the rule-sized
+pass, made fully differential, and departs from it where the specification
+and SG13G2 demand. Its figures are in the README, from the schematic.
+
+========================= ================================ ==================================================
+item                      rule-sized first pass            tuned first cut, and why
+========================= ================================ ==================================================
+output                    single-ended                     differential, with CMFB through resistive sensing
+                                                           (rhigh, 520 kOhm per side, bypassed by 0.2 pF)
+input pair                8.65/6.41 um, 0.81 uA            40/2 um, 10 uA each; gm near 220 uS for the noise
+                                                           budget, and a low vgs so the tail keeps 106 mV of
+                                                           margin at slow_cold, 0.6 V common mode
+tail                      15.0/2.44 um, 14.5 uA            16/4 um, 20 uA, twice the bias unit
+first-stage loads         16.06/0.83 um, 0.81 uA           4/2 um on vcmfb (0.4 of the load) and a
+                                                           28.8/0.5 um replica of the second-stage pMOS on
+                                                           the first-stage common mode (0.6), so the output
+                                                           common mode cannot close a positive loop through
+                                                           Rf and the tail
+second-stage pMOS         353.8/0.217 um, 14.5 uA          240/0.5 um, 50 uA; vsg near 0.37 V at slow_hot
+                                                           keeps the input pair in saturation at 0.8 V
+second-stage sink         3.44/5.04 um (bias diode)        40/4 um, five bias units
+compensation              0.25 pF, no nulling resistor     2.4 pF cap_cmim and 2.5 kOhm rppd per side; the
+                                                           nulling resistor moves the right-half-plane zero
+                                                           out, and Cc sets the loop crossover near 3 MHz
+bias                      1.62 uA diode                    10 uA from the bench into an 8/4 um diode, vbn
+                                                           filtered by 20 kOhm and 1 pF
+========================= ================================ ==================================================
+
+Every nMOS current source uses L of 2 um or more, because the sg13_lv nMOS has
+a gm/gds of only 26 at L = 1 um and 47 at L = 8 um. The pMOS loads reach
+gm/gds above 100 at L = 2 um and do not limit the gain.
