@@ -2,7 +2,7 @@
 
 cusp-transit is a fully differential sense amplifier with a closed-loop gain of 4 on IHP SG13G2. It sits between a differential current-sense network and the telemetry ADC of a power-management chip, runs from the 1.2 V core supply (1.08 V to 1.32 V, -40 C to 105 C) and is used without trim. The output common mode follows the vocm pin, nominally 0.6 V.
 
-The amplifier is an inverting resistive-feedback stage around a fully differential two-stage Miller OTA. The OTA descends from the Laker and Sansen two-stage Miller OTA, migrated to sg13_lv devices by the channel-length resizing rules of Galup-Montoro, Schneider and Coitinho (doc/migration.rst). The nMOS input pair and the CMFB error pair use long channels (2 um and 1 um), whose low threshold leaves the tail 106 mV of saturation margin at 1.08 V, -40 C and 0.6 V common mode. Part of each first-stage load is driven by the CMFB and part holds the first-stage common mode locally, and each Miller branch carries a nulling resistor.
+The amplifier is an inverting resistive-feedback stage around a fully differential two-stage Miller OTA. The OTA descends from the Laker and Sansen two-stage Miller OTA, migrated to sg13_lv devices by the channel-length resizing rules of Galup-Montoro, Schneider and Coitinho (doc/migration.rst). The nMOS input pair and the CMFB error pair use long channels (2 um and 1 um), whose low threshold leaves the tail 106 mV of saturation margin at 1.08 V, -40 C and 0.6 V common mode (`make headroom`, schematic at slow_cold). Part of each first-stage load is driven by the CMFB and part holds the first-stage common mode locally, and each Miller branch carries a nulling resistor.
 
 ```
                  +-------------- Rf || Cf --------------+
