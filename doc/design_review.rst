@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working from the specification and the plan alone. Each finding below is a
-failing case that they showed, with the fix now in the design and the test or
+Before design work the plan went through a review that worked concrete
+failing cases through it from the specification and the plan alone. Each
+finding below is such a case, with the fix now in the design and the test or
 run that covers it. Findings marked S were found by the first simulations of
 the first cut and are handled the same way.
 

@@ -17,7 +17,7 @@ output common mode 10 to 15 mV low       the pMOS bias leg saw vds = vbp while t
                                          reference diode saw vbn, and the nMOS         which no longer take vbp
                                          output resistance turned the 0.3 V
                                          difference into 5 % more load current
-a level-shift diode under the pMOS bias  the shift follows vdd through vbp, so it     removed
+a level-shift diode under the pMOS bias  the shift follows vdd through vbp, so it      removed
 leg made the error worse (19 mV at       left the leg at 0.11 V at slow_cold and
 slow_cold)                               0.47 V at fast_cold
 cm_loop read 37 dB at -180 deg           output common mode reaches the summing        0.6 of each load became a replica of the
