@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each failure below was met while the first cut was brought up, with its cause
-and the fix that the design now carries. Figures are from the schematic.
+and the fix that the design now carries. Its figures come from ngspice runs of
+the schematic at tt, or at the corner named, made during bring-up with the
+kit's corner models; those scratch decks are not kept, and the benches that
+now cover each case are named in doc/design_review.rst.
 
 ======================================== ============================================= ==============================================
 failure                                  cause                                         fix
