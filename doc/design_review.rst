@@ -5,7 +5,10 @@ Before design work the plan went through a review that worked concrete
 failing cases through it from the specification and the plan alone. Each
 finding below is such a case, with the fix now in the design and the test or
 run that covers it. Findings marked S were found by the first simulations of
-the first cut and are handled the same way.
+the first cut and are handled the same way. Figures in the last column are
+from the schematic: margins and row figures from one ``signoff run
+signoff/cusp_transit.toml`` over the four corners, headroom margins from
+``make headroom``.
 
 ===== ====================================================== ======== ========================================================= ==========================================================
 id    failing case                                           severity fix                                                       covered by

@@ -258,5 +258,7 @@ bias                      1.62 uA diode                    10 uA from the bench 
 ========================= ================================ ==================================================
 
 Every nMOS current source uses L of 2 um or more, because the sg13_lv nMOS has
-a gm/gds of only 26 at L = 1 um and 47 at L = 8 um. The pMOS loads reach
-gm/gds above 100 at L = 2 um and do not limit the gain.
+a gm/gds of only 26 at L = 1 um and 47 at L = 8 um (ngspice operating points of
+single devices at tt, 10 uA and 0.35 V drain, run during bring-up and not kept
+as a bench). The pMOS loads reach
+gm/gds above 100 at L = 2 um and do not limit the gain (operating point of the schematic at tt).

@@ -31,29 +31,18 @@ def run_bench(name, tmp_path):
     return figures
 
 
-def test_closed_loop_reads_the_pole(tmp_path):
-    figures = run_bench("closed_loop", tmp_path)
-    assert figures["bw_mhz"] == [pytest.approx(1.5, rel=0.01)]
+KNOWN = [
+    ("closed_loop", "bw_mhz", [pytest.approx(1.5, rel=0.01)]),
+    ("gain_error", "error_pct", [pytest.approx(2.5, abs=0.02)] * 2),
+    ("offset", "vos_mv", [pytest.approx(2.0, abs=0.01)]),
+    ("output_cm", "error_mv", [pytest.approx(7.0, abs=0.01)] * 9),
+    ("supply", "idd_ua", [pytest.approx(100.0, rel=1e-3)]),
+]
 
 
-def test_gain_error_reads_gain_and_sign(tmp_path):
-    figures = run_bench("gain_error", tmp_path)
-    assert figures["error_pct"] == [pytest.approx(2.5, abs=0.02)] * 2
-
-
-def test_offset_reads_magnitude_and_sign(tmp_path):
-    figures = run_bench("offset", tmp_path)
-    assert figures["vos_mv"] == [pytest.approx(2.0, abs=0.01)]
-
-
-def test_output_cm_reads_every_point(tmp_path):
-    figures = run_bench("output_cm", tmp_path)
-    assert figures["error_mv"] == [pytest.approx(7.0, abs=0.01)] * 9
-
-
-def test_supply_reads_current_magnitude(tmp_path):
-    figures = run_bench("supply", tmp_path)
-    assert figures["idd_ua"] == [pytest.approx(100.0, rel=1e-3)]
+@pytest.mark.parametrize("bench, figure, expected", KNOWN, ids=[row[0] for row in KNOWN])
+def test_bench_reads_known_answer(bench, figure, expected, tmp_path):
+    assert run_bench(bench, tmp_path)[figure] == expected
 
 
 def test_noise_integrates_thermal_noise(tmp_path):
