@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := closed_loop dm_loop cm_loop gain_error offset output_cm supply transient noise settling
-CORNERS := tt slow_cold slow_hot fast_cold
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 DEPS := build/.deps
 
-.PHONY: test unit signoff tt headroom devices first-pass rule-ota
+.PHONY: test unit signoff tt headroom devices first-pass rule-ota crossings
 
 test: unit signoff
 
@@ -18,13 +18,16 @@ tt: $(DEPS)
 	@for bench in $(BENCHES); do signoff sim signoff/cusp_transit.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; done
 
 headroom: $(DEPS)
-	@for corner in $(CORNERS); do signoff sim signoff/cusp_transit.toml headroom --corner $$corner | grep '^headroom' || exit 1; done
+	@for corner in $(CORNERS); do signoff sim signoff/cusp_transit.toml headroom --corner $$corner 2>&1 | grep '^headroom' || exit 1; done
 
 devices: $(DEPS)
-	$(PYTHON) migration/device_table.py --corner tt
+	@for corner in $(CORNERS); do $(PYTHON) migration/device_table.py --corner $$corner || exit 1; done
 
 first-pass: $(DEPS)
 	$(PYTHON) migration/first_pass.py
+
+crossings: $(DEPS)
+	$(PYTHON) crossings/record.py
 
 rule-ota: $(DEPS)
 	signoff sim signoff/cusp_transit.toml rule_ota --corner tt

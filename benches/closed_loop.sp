@@ -9,6 +9,9 @@ vsp sp cm dc 0 ac 0.5
 vsn sn cm dc 0 ac -0.5
 xdut inp inn outp outn vocm iref vdd 0 cusp_transit
 
+* some mismatch samples land on vbn near -2e14 V without a starting point
+.nodeset v(xdut.vbn)=0.3
+
 .control
 set num_threads=1
 ac dec 40 1k 100meg

@@ -10,6 +10,9 @@ xbias iref vbn vdd 0 cusp_bias
 xfb inp inn sum_p sum_n outp outn 0 cusp_fbnet
 xcore sum_p sum_n outp outn vocm vcmfb_out vcmfb_in vbn vdd 0 cusp_core
 
+* some mismatch samples land on vbn near -2e14 V without a starting point
+.nodeset v(vbn)=0.3
+
 * break between the error amplifier and the load gates
 vinj vcmfb_in vcmfb_out dc 0 ac 1
 iinj 0 vcmfb_out dc 0 ac 0

@@ -41,7 +41,7 @@ vsp_l8u sp_l8u 0 0
 .control
 set num_threads=1
 set numdgt=9
-dc vgn -0.3 1.2 0.005
+dc vgn -0.6 1.2 0.005
 
 let temp_c = v(temp_node)[0]
 let vds_v = v(dn)[0]

@@ -10,6 +10,9 @@ xbias iref vbn vdd 0 cusp_bias
 xfb inp inn sum_p sum_n outp outn 0 cusp_fbnet
 xcore in_p in_n outp outn vocm vcmfb vcmfb vbn vdd 0 cusp_core
 
+* some mismatch samples land on vbn near -2e14 V without a starting point
+.nodeset v(vbn)=0.3
+
 * break between the feedback network and the ota inputs
 vinj_p in_p sum_p dc 0 ac 1
 iinj_p 0 sum_p dc 0 ac 0

@@ -1,31 +1,30 @@
-saturation margins of the tail at 0.6 v and of the input pair at 0.8 v input common mode
+saturation margin of every mos device over the input range
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/cusp_transit.spice
 
 vdd vdd 0 {vdd}
 vcm cm 0 0.6
-vsp sp cm 0
-vsn sn cm 0
+vd vd 0 0
+esp sp cm vd 0 0.5
+esn sn cm vd 0 -0.5
 xdut inp inn outp outn vocm iref vdd 0 cusp_transit
+
+* some mismatch samples land on vbn near -2e14 V without a starting point
+.nodeset v(xdut.vbn)=0.3
 
 .control
 set num_threads=1
-op
-let tail_vds = v(xdut.xcore.xota.tail)
-let tail_vdsat = @n.xdut.xcore.xota.xm5.nsg13_lv_nmos[vdss]
-let tail_margin_mv = 1000 * (tail_vds - tail_vdsat)
-echo "tail_vds = $&tail_vds"
-echo "tail_vdsat = $&tail_vdsat"
-echo "tail_margin_mv = $&tail_margin_mv"
-
-alter vcm dc = 0.8
-op
-let pair_vds = v(xdut.xcore.xota.n1) - v(xdut.xcore.xota.tail)
-let pair_vdsat = @n.xdut.xcore.xota.xm1.nsg13_lv_nmos[vdss]
-let pair_margin_mv = 1000 * (pair_vds - pair_vdsat)
-echo "pair_vds = $&pair_vds"
-echo "pair_vdsat = $&pair_vdsat"
-echo "pair_margin_mv = $&pair_margin_mv"
+let point = 0
+foreach vicm 0.6 0.8
+  foreach vid -0.1 0 0.1
+    alter vcm dc = $vicm
+    alter vd dc = $vid
+    op
+    let point = point + 1
+    set tag = "$&point"
+    show n : vds vdss ids > headroom_$tag
+  end
+end
 .endc
 .end

@@ -10,6 +10,9 @@ esp sp cm vd 0 0.5
 esn sn cm vd 0 -0.5
 xdut inp inn outp outn vocm iref vdd 0 cusp_transit
 
+* some mismatch samples land on vbn near -2e14 V without a starting point
+.nodeset v(xdut.vbn)=0.3
+
 .control
 set num_threads=1
 * the totals come out in volts rms, not volts squared

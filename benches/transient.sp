@@ -18,6 +18,7 @@ let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata tran.dat vid vod voc
+let vocm = v(vocm)
+wrdata tran.dat vid vod voc vocm
 .endc
 .end

@@ -116,7 +116,7 @@ def extract(vgs, current, temp_c):
     if current[top] <= 0 or not np.isfinite(ratio[top]):
         raise ExtractionError("sweep ends at zero current")
 
-    # the peak is sought only down to i_f near 3e-4, below which gate leakage
+    # the peak is sought only down to i_f near 3e-3, below which leakage at 105 C
     # bends the curve, and the floor follows the i_f = 3 point it finds
     floor = current[top] * 1e-6
     peak = None
@@ -128,7 +128,7 @@ def extract(vgs, current, temp_c):
         upper, current_if3, vgs_if3 = crossing(vgs, current, ratio, found)
         if found == peak:
             break
-        peak, floor = found, current_if3 * 1e-4
+        peak, floor = found, current_if3 * 1e-3
     else:
         raise ExtractionError("gm/Id peak does not settle")
 
@@ -147,11 +147,13 @@ def device_table(figures):
     if w_over_l <= 0:
         raise ExtractionError(f"w_over_l is {w_over_l}")
     rows = []
+    misses = []
     for (kind, length_um), (vgs, current) in sweeps(figures).items():
         try:
             slope_factor, specific_current, vgs_if3 = extract(vgs, current, temp_c)
         except ExtractionError as error:
-            raise ExtractionError(f"{kind} at L = {length_um} um: {error}") from None
+            misses.append(f"{kind} at L = {length_um} um: {error}")
+            continue
         rows.append({
             "kind": kind,
             "l_um": length_um,
@@ -161,7 +163,12 @@ def device_table(figures):
             "isq_na": specific_current / w_over_l * 1e9,
             "vgs_if3_v": vgs_if3,
         })
-    return temp_c, rows
+
+    # a device that cannot be read is named in the table, but a kind needs two lengths
+    for kind in KINDS:
+        if sum(row["kind"] == kind for row in rows) < 2:
+            raise ExtractionError(f"fewer than 2 lengths of {kind} extracted: {'; '.join(misses)}")
+    return temp_c, rows, misses
 
 
 def read_table(path):

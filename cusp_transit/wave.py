@@ -162,11 +162,24 @@ def settle(table, signal, t_step, tol):
 
 
 def startup(table, t0, t_end, signals):
+    """Time after t0 at which every signal has entered its band around its target for good.
+
+    A target is a column of the record, or None for zero. A signal that ends the
+    window outside its band fails, whatever its own final value.
+    """
     time = time_axis(table)
     latest = t0
-    for name, tol in signals:
+    for name, target, tol in signals:
         span_time, span_values = window(time, column(table, name), t0, t_end)
-        entered = entry_time(span_time, span_values, final_value(span_time, span_values), tol)
+        if target is None:
+            centre, what = np.zeros_like(span_values), "zero"
+        else:
+            centre, what = window(time, column(table, target), t0, t_end)[1], target
+        error = span_values - centre
+        entered = entry_time(span_time, error, 0.0, tol)
+        if entered is None:
+            raise MeasureError(f"{name} ends {1000 * error[-1]:+.1f} mV from {what} at {t_end:g} s, "
+                               f"outside its {1000 * tol:g} mV band")
         check_margin(entered, t0, t_end, name)
         latest = max(latest, entered)
     return latest - t0
@@ -242,6 +255,7 @@ def parser():
     command.add_argument("--t0", type=finite, required=True)
     command.add_argument("--t-end", type=finite, required=True)
     command.add_argument("--cm", required=True)
+    command.add_argument("--cm-target", required=True)
     command.add_argument("--cm-tol", type=positive, required=True)
     command.add_argument("--dm", required=True)
     command.add_argument("--dm-tol", type=positive, required=True)
@@ -265,7 +279,7 @@ def main(argv=None):
         if options.command == "settle":
             value = 1e6 * settle(table, options.signal, options.t_step, options.tol)
         elif options.command == "startup":
-            signals = [(options.cm, options.cm_tol), (options.dm, options.dm_tol)]
+            signals = [(options.cm, options.cm_target, options.cm_tol), (options.dm, None, options.dm_tol)]
             value = 1e6 * startup(table, options.t0, options.t_end, signals)
         else:
             value = gain(table, options.input, options.output, options.freq,

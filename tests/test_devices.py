@@ -110,14 +110,35 @@ def test_whole_table_from_figures():
              for index, length in enumerate(devices.LENGTHS_UM)}
     truth.update({("pmos", length): (1.3, 0.5e-6, 0.4) for length in devices.LENGTHS_UM})
     sweeps = {key: acm_sweep(*value) for key, value in truth.items()}
-    temp_c, rows = devices.device_table(figures_of(sweeps))
+    temp_c, rows, misses = devices.device_table(figures_of(sweeps))
     assert temp_c == 27.0
     assert len(rows) == 12
+    assert misses == []
     for row in rows:
         slope_factor, specific_current, _ = truth[row["kind"], row["l_um"]]
         assert row["n"] == pytest.approx(slope_factor, rel=0.003)
         assert row["isq_na"] == pytest.approx(specific_current / 10 * 1e9, rel=0.01)
         assert row["w_um"] == pytest.approx(10 * row["l_um"])
+
+
+def test_device_that_cannot_be_read_is_named():
+    sweeps = {(kind, length): acm_sweep(1.2, 2e-6, 0.25) for kind in devices.KINDS for length in devices.LENGTHS_UM}
+    vgs, current = sweeps["pmos", 0.13]
+    keep = vgs > 0.2
+    sweeps["pmos", 0.13] = (vgs, np.where(keep, current, current[keep][0]))
+    _, rows, misses = devices.device_table(figures_of(sweeps))
+    assert len(rows) == 11
+    assert ("pmos", 0.13) not in {(row["kind"], row["l_um"]) for row in rows}
+    assert len(misses) == 1 and misses[0].startswith("pmos at L = 0.13 um: ")
+
+
+def test_kind_with_one_length_fails():
+    sweeps = {(kind, length): acm_sweep(1.2, 2e-6, 0.25) for kind in devices.KINDS for length in devices.LENGTHS_UM}
+    flat = np.full_like(sweeps["nmos", 1.0][1], 1e-6)
+    for length in devices.LENGTHS_UM[1:]:
+        sweeps["nmos", length] = (sweeps["nmos", length][0], flat)
+    with pytest.raises(devices.ExtractionError, match="fewer than 2 lengths of nmos"):
+        devices.device_table(figures_of(sweeps))
 
 
 def test_missing_sweep_fails():

@@ -148,14 +148,14 @@ def supply_ramp(cm_tau, dm_tau, seed=4):
     after = np.clip(time - T0, 0, None)
     cm = 0.6 * (1 - np.exp(-after / cm_tau))
     dm = np.where(time > T0, 0.05 * np.exp(-after / dm_tau), 0.0)
-    return {"time": time, "voc": cm, "vod": dm}
+    return {"time": time, "voc": cm, "vod": dm, "vocm": np.full_like(time, 0.6)}
 
 
 @pytest.mark.parametrize("cm_tau, dm_tau", [(0.5e-6, 0.3e-6), (0.1e-6, 1.5e-6)])
 def test_startup_takes_the_later_settling(tmp_path, cm_tau, dm_tau):
     path = write(tmp_path / "ramp.dat", supply_ramp(cm_tau, dm_tau))
     result = run_wave("startup", path, "--t0", T0, "--t-end", T_END, "--cm", "voc",
-                      "--cm-tol", 0.01, "--dm", "vod", "--dm-tol", 0.005)
+                      "--cm-target", "vocm", "--cm-tol", 0.01, "--dm", "vod", "--dm-tol", 0.005)
     expected = max(cm_tau * math.log(0.6 / 0.01), dm_tau * math.log(0.05 / 0.005))
     assert figure(result, "startup_us") == pytest.approx(1e6 * expected, rel=0.02)
 
@@ -165,7 +165,7 @@ def test_startup_with_a_quiet_differential_output(tmp_path):
     columns["vod"] = np.zeros_like(columns["time"])
     path = write(tmp_path / "ramp.dat", columns)
     result = run_wave("startup", path, "--t0", T0, "--t-end", T_END, "--cm", "voc",
-                      "--cm-tol", 0.01, "--dm", "vod", "--dm-tol", 0.005)
+                      "--cm-target", "vocm", "--cm-tol", 0.01, "--dm", "vod", "--dm-tol", 0.005)
     assert figure(result, "startup_us") == pytest.approx(0.5 * math.log(60), rel=0.02)
 
 
@@ -173,16 +173,54 @@ def test_startup_that_never_settles_fails(tmp_path):
     columns = supply_ramp(0.5e-6, 0.3e-6)
     columns["vod"] = 0.05 * np.sin(2 * math.pi * 1e6 * columns["time"])
     result = run_wave("startup", write(tmp_path / "ramp.dat", columns), "--t0", T0,
-                      "--t-end", T_END, "--cm", "voc", "--cm-tol", 0.01,
+                      "--t-end", T_END, "--cm", "voc", "--cm-target", "vocm", "--cm-tol", 0.01,
+                      "--dm", "vod", "--dm-tol", 0.005)
+    # the sine is last inside the band just before the end, so the entry is too late to judge
+    assert result.returncode != 0
+    assert "vod settles at" in result.stderr and "too late to judge" in result.stderr
+
+
+def test_startup_judges_the_common_mode_against_vocm(tmp_path):
+    columns = supply_ramp(0.5e-6, 0.3e-6)
+    columns["vocm"] = np.full_like(columns["time"], 0.65)
+    result = run_wave("startup", write(tmp_path / "ramp.dat", columns), "--t0", T0,
+                      "--t-end", T_END, "--cm", "voc", "--cm-target", "vocm", "--cm-tol", 0.025,
                       "--dm", "vod", "--dm-tol", 0.005)
     assert result.returncode != 0
-    assert "vod never settles" in result.stderr
+    assert "voc ends -50.0 mV from vocm" in result.stderr
+
+    columns["vocm"] = np.full_like(columns["time"], 0.62)
+    result = run_wave("startup", write(tmp_path / "ramp.dat", columns), "--t0", T0,
+                      "--t-end", T_END, "--cm", "voc", "--cm-target", "vocm", "--cm-tol", 0.025,
+                      "--dm", "vod", "--dm-tol", 0.005)
+    # voc enters 0.62 - 0.025 when 0.6 (1 - exp(-t / tau)) reaches 0.595
+    assert figure(result, "startup_us") == pytest.approx(0.5 * math.log(0.6 / 0.005), rel=0.02)
+
+
+def test_startup_judges_the_differential_output_against_zero(tmp_path):
+    columns = supply_ramp(0.5e-6, 0.3e-6)
+    columns["vod"] = columns["vod"] + 0.02
+    result = run_wave("startup", write(tmp_path / "ramp.dat", columns), "--t0", T0,
+                      "--t-end", T_END, "--cm", "voc", "--cm-target", "vocm", "--cm-tol", 0.025,
+                      "--dm", "vod", "--dm-tol", 0.005)
+    assert result.returncode != 0
+    assert "vod ends +20.0 mV from zero" in result.stderr
+
+
+def test_stuck_common_mode_fails():
+    # voc follows vdd to 1.05 V and vod stays at 0, so both are flat at the end
+    result = run_wave("startup", CASES / "startup_stuck.dat", "--t0", 0, "--t-end", 20e-6,
+                      "--cm", "voc", "--cm-target", "vocm", "--cm-tol", 0.025,
+                      "--dm", "vod", "--dm-tol", 0.005)
+    assert result.returncode != 0
+    assert "voc ends +450.0 mV from vocm" in result.stderr
+    assert result.stdout == ""
 
 
 def test_startup_window_beyond_the_record_fails(tmp_path):
     path = write(tmp_path / "ramp.dat", supply_ramp(0.5e-6, 0.3e-6))
     result = run_wave("startup", path, "--t0", T0, "--t-end", 20e-6, "--cm", "voc",
-                      "--cm-tol", 0.01, "--dm", "vod", "--dm-tol", 0.005)
+                      "--cm-target", "vocm", "--cm-tol", 0.01, "--dm", "vod", "--dm-tol", 0.005)
     assert result.returncode != 0
     assert "not inside the record" in result.stderr
 
@@ -277,7 +315,7 @@ def test_bare_name_is_read_from_the_run_folder(tmp_path):
 def test_bad_input_fails(command, case, message):
     options = {
         "settle": ["--signal", "vod", "--t-step", 1e-6, "--tol", 1e-3],
-        "startup": ["--t0", 0, "--t-end", 3e-6, "--cm", "vid", "--cm-tol", 0.01,
+        "startup": ["--t0", 0, "--t-end", 3e-6, "--cm", "vid", "--cm-target", "vid", "--cm-tol", 0.01,
                     "--dm", "vod", "--dm-tol", 0.005],
         "gain": ["--in", "vid", "--out", "vod", "--freq", 1e6, "--t-from", 0,
                  "--t-to", 3e-6],

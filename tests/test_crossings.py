@@ -1,0 +1,51 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("record", ROOT / "crossings" / "record.py")
+record = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(record)
+
+OUTPUT = """dm_loop sf_lv_cold: pm_deg=75.527, fc_mhz=6.7563, t0_db=58.459
+gain_error sf_lv_cold: error_pct=-0.21114..-0.14021
+row dm_phase_margin, met on the schematic: 75.5266 deg (at least 55) at sf_lv_cold
+Not a sign-off. Schematic of cusp_bias, cusp_fbnet; runs in build/crossings/spec
+"""
+
+
+def test_figures_and_ranges():
+    figures = record.parse(OUTPUT, ["sf_lv_cold"])
+    assert figures["sf_lv_cold", "dm_loop.t0_db"] == (58.459, 58.459)
+    assert figures["sf_lv_cold", "gain_error.error_pct"] == (-0.21114, -0.14021)
+    assert ("sf_lv_cold", "dm_phase_margin") not in figures
+
+
+def test_other_corners_are_left_out():
+    assert record.parse(OUTPUT, ["tt"]) == {}
+
+
+@pytest.mark.parametrize("span, bounds, verdict", [
+    ((-0.5, 0.2), (-0.75, 0.75), True),
+    ((-0.8, 0.2), (-0.75, 0.75), False),
+    ((0.2, -0.8)[::-1], (-0.75, 0.75), False),
+    ((-0.2, 0.8), (-0.75, 0.75), False),
+    ((49.0, 49.0), (48, None), True),
+    ((47.9, 47.9), (48, None), False),
+    ((9.0, 9.0), (None, 10), True),
+    ((10.5, 10.5), (None, 10), False),
+])
+def test_judge_both_ends(span, bounds, verdict):
+    assert record.judge(span, bounds) is verdict
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(record.RecordError, match="unparsed figure"):
+        record.parse("dm_loop sf_lv_cold: pm_deg=7O.5\n", ["sf_lv_cold"])
+
+
+def test_netlist_note_is_required():
+    assert record.netlist_note(OUTPUT) == "Schematic of cusp_bias, cusp_fbnet"
+    with pytest.raises(record.RecordError, match="which netlists"):
+        record.netlist_note("dm_loop sf_lv_cold: pm_deg=75.5\n")
