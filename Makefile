@@ -3,10 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := closed_loop dm_loop cm_loop gain_error offset output_cm supply transient noise settling
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 DEPS := build/.deps
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test unit signoff tt headroom devices first-pass rule-ota crossings
+.PHONY: test unit signoff tt headroom devices first-pass rule-ota crossings gds layout-png
 
-test: unit signoff
+test: unit gds signoff
 
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +32,12 @@ crossings: $(DEPS)
 
 rule-ota: $(DEPS)
 	signoff sim signoff/cusp_transit.toml rule_ota --corner tt
+
+gds:
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: gds
+	$(KLAYOUT) -r layout/png.py
 
 $(DEPS):
 	$(PYTHON) -m pip install -q numpy pytest

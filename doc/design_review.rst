@@ -1,55 +1,281 @@
 Design review
 =============
 
-Before design work the plan went through a review that worked concrete
-failing cases through it from the specification and the plan alone. Each
-finding below is such a case, with the fix now in the design and the test or
-run that covers it. Findings marked S were found by the first simulations of
-the first cut and are handled the same way. Figures in the last column are
-from the schematic: margins and row figures from one ``signoff run
-signoff/cusp_transit.toml`` over the four corners, headroom margins from
-``make headroom``.
+The plan was reviewed before design work from the specification and the plan
+alone. Each finding is a failing case worked through the design, with the fix
+that the design now carries and the test or run that covers it. Figures in the
+last column are from one ``signoff run signoff/cusp_transit.toml`` and one
+``signoff run signoff/cusp_core.toml`` over the five corners, (pending), and from ``make crossings`` (runs/crossings.md).
 
-===== ====================================================== ======== ========================================================= ==========================================================
-id    failing case                                           severity fix                                                       covered by
-===== ====================================================== ======== ========================================================= ==========================================================
-R1    CM loop crosses 2.5 times above the differential loop  high     0.4 of each first-stage load on vcmfb_in, sense           cm_phase_margin at every corner (89 deg worst, fast_cold).
-      when the error pair drives the whole load, leaving              resistors bypassed by cap_cmim, output pole well above    The crossing with cap bcs and res wcs at ff, 1.32 V,
-      25 to 50 deg of CM margin                                       the CM crossover (second stage at 50 uA per side)         -40 C is not run yet and stands in signoff/pending
-R2    the CM loop cannot be broken on a drawn, flat core     high     cusp_core has separate pins vcmfb_out and vcmfb_in,       cm_loop breaks between the two pins; on the extracted core
-                                                                      joined only in cusp_transit.spice                         once it is drawn (layout pending)
-R3    a break at vcmfb misreads the margin (inductor break   high     cm_loop injects voltage and current (Middlebrook) between cm_loop; the combination is tested on a synthetic loop
-      moves the gate load, voltage-only injection reads               vcmfb_out and vcmfb_in, as dm_loop does at the summing    and on two ngspice loops of known margin
-      T + (1 + T) Zs/Zl)                                              nodes                                                     (tests/test_loop.py)
-R4    a shorted Rz costs about 5 deg and is caught by no     high     the circuit faults are an Rf unit left out and a bias     the two [[fault]] entries, each failing function_typical
-      row, so it is no planted fault                                  diode entered ten times too wide; no Rz fault is planted
-R5    the A5 denominator vanishes or turns negative, giving  medium   the resize tool refuses, naming the device, a zero or     tests/test_resize.py at i_f = 30 and just above the zero
-      a huge or imaginary K'_L                                        negative denominator and a K'_L above K_L
-R6    a test asserting "matches Table 3" fails on M6 and on  medium   K'_L is tested against the printed and the unrounded      tests/test_resize.py; the current difference is an
-      the second-stage current                                        chains, lengths within 2 % with M6 rounded, and the       expected failure listed in the tests
-                                                                      11.3 uA against 13.5 uA difference is kept as a listed
-                                                                      miss
-R7    the model has no sigma at the corners the yield needs  medium   offset also runs at slow_hot; block sigma benches at tt,  the offset row at three corners; the block sigma benches
-                                                                      slow_cold and slow_hot feed make yield                    and make yield are not built yet (signoff/pending)
-R8    the worst CM margin lies at a crossing that no corner  medium   run ff, 1.32 V, -40 C with cap bcs and res wcs once       not run yet (signoff/pending, crossings)
-      visits                                                          outside CI, keep a row if it misses
-R9    a fault patched into a drawn block's schematic stops   high     circuit faults sit in cusp_fbnet and cusp_bias, which     the two [[fault]] entries; the layout fault waits for the
-      reaching the benches                                            stay schematic; the core's fault will patch its layout    layout (signoff/pending)
-                                                                      script
-R10   one K_mu for every device misstates the migration by   medium   K_mu per device from the pairing of kinds; the 3 um       tests/test_resize.py (per-device k_mu); doc/migration.rst
-      the electron over hole mobility, since every device             oxide is stated as an assumption
-      changes kind
-S1    with 0.6 of each load on vbp, the output common mode   high     0.6 of each load is a 0.12x replica of the second-stage   cm_loop at every corner; the loop tool refuses a loop
-      feeds back through Rf to the summing nodes, moves the           pMOS whose gates sit on the first-stage common mode       whose low-frequency gain is not positive
-      tail (nMOS output resistance near 3 V) and closes an            (two 1 MOhm rhigh), so the first-stage common mode has a
-      inner positive CM loop of gain 24; the plant of the             low impedance of its own; vbp and the pMOS bias leg are
-      CMFB loop is then unstable and the injection at vcmfb           removed
-      reads 37 dB at -180 deg
-S2    the input pair leaves saturation at 0.8 V common mode  medium   second-stage pMOS widened to 240 um (vsg near 0.37 V at   headroom bench: pair margin 92 mV at slow_hot, 0.8 V;
-      at slow_hot, where the nMOS vgs is lowest and the               slow_hot)                                                 tail margin 106 mV at slow_cold, 0.6 V
-      second-stage vsg highest, costing loop gain
-===== ====================================================== ======== ========================================================= ==========================================================
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - CM loop crosses 2.5 times above the differential loop when the error
+       pair drives the whole load, leaving 25 to 50 deg of CM margin
+     - high
+     - 0.7 of each first-stage load on vcmfb_in at 7 uA with the error
+       amplifier's diode at 10 uA, sense resistors bypassed by cap_cmim,
+       output pole well above the CM crossover (second stage at 50 uA per
+       side). The CM loop crosses at 2.5 to 4.2 MHz, below the differential
+       loop's 4.2 to 7.4 MHz
+     - cm_phase_margin at every corner ((pending)); the crossing record
+       runs/crossings.md
+   * - R2
+     - the CM loop cannot be broken on a drawn, flat core
+     - high
+     - cusp_core has separate pins vcmfb_out and vcmfb_in, joined only in
+       cusp_transit.spice
+     - cm_loop breaks between the two pins on the extracted core ((pending))
+   * - R3
+     - a break at vcmfb misreads the margin (inductor break moves the gate
+       load, voltage-only injection reads T + (1 + T) Zs/Zl)
+     - high
+     - cm_loop injects voltage and current (Middlebrook) between vcmfb_out
+       and vcmfb_in, as dm_loop does at the summing nodes
+     - cm_loop; the combination is tested on a synthetic loop and on two
+       ngspice loops of known margin (tests/test_loop.py)
+   * - R4
+     - a shorted Rz costs about 5 deg and is caught by no row, so it is no
+       planted fault
+     - high
+     - the circuit faults are an Rf unit left out and a bias diode entered
+       ten times too wide; no Rz fault is planted
+     - the two circuit [[fault]] entries, each failing function_typical
+   * - R5
+     - the A5 denominator vanishes or turns negative, giving a huge or
+       imaginary K'_L
+     - medium
+     - the resize tool refuses, naming the device, a zero or negative
+       denominator and a K'_L above K_L
+     - tests/test_resize.py at i_f = 30 and just above the zero
+   * - R6
+     - a test asserting "matches Table 3" fails on M6 and on the second-stage
+       current
+     - medium
+     - K'_L is tested against the printed and the unrounded chains, lengths
+       within 2 % with M6 rounded, and the 11.3 uA against 13.5 uA difference
+       is kept as a listed miss
+     - tests/test_resize.py; the current difference is an expected failure
+       listed in the tests
+   * - R7
+     - the model has no sigma at the corners the yield needs
+     - medium
+     - offset also runs at slow_hot; block sigma benches at tt, slow_cold and
+       slow_hot feed make yield
+     - the offset row at three corners; the block sigma benches and make
+       yield are not built yet (signoff/pending)
+   * - R8
+     - the worst CM margin lies at a crossing that no corner visits
+     - medium
+     - ff, 1.32 V, -40 C with cap bcs and res wcs runs with the other
+       crossings by make crossings
+     - runs/crossings.md: (pending)
+   * - R9
+     - a fault patched into a drawn block's schematic stops reaching the
+       benches
+     - high
+     - circuit faults sit in cusp_fbnet and cusp_bias, which stay schematic;
+       the core's fault patches its layout script
+     - the two circuit [[fault]] entries and the layout fault (pending),
+       which fails (pending)
+   * - R10
+     - one K_mu for every device misstates the migration by the electron over
+       hole mobility, since every device changes kind
+     - medium
+     - K_mu per device from the pairing of kinds; the 3 um oxide is stated as
+       an assumption
+     - tests/test_resize.py (per-device k_mu); doc/migration.rst
 
 Not counted as faults: the ratio-mismatch budget needs rppd units at least
 1.6 um wide, and the units are 2 um wide. The noise budget adds up to
 51.4 uVrms rather than 50.
+
+First simulations
+-----------------
+
+Found by the first simulations of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - with 0.6 of each load on vbp, the output common mode feeds back
+       through Rf to the summing nodes, moves the tail (nMOS output
+       resistance near 3 V) and closes an inner positive CM loop of gain 24;
+       the plant of the CMFB loop is then unstable and the injection at vcmfb
+       reads 37 dB at -180 deg
+     - high
+     - part of each load is a replica of the second-stage pMOS whose gates
+       sit on the first-stage common mode (two rhigh to cm1), so the first-
+       stage common mode has a low impedance of its own; vbp and the pMOS
+       bias leg are removed
+     - cm_loop at every corner; the loop tool refuses a loop whose low-
+       frequency gain is not positive
+   * - S2
+     - the input pair leaves saturation at 0.8 V common mode at slow_hot,
+       where the nMOS vgs is lowest and the second-stage vsg highest, costing
+       loop gain
+     - medium
+     - second-stage pMOS wide (480/1 um) for a vsg near 0.4 V
+     - headroom_margin at every corner ((pending))
+
+Review of the first cut
+-----------------------
+
+The first cut was read with its netlists, operating points, loop gains and
+transients at four corners and fifteen crossings. These are its faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - output CM error 27.9 mV at ff, 1.32 V, 105 C (res bcs), up to 33.4 mV
+       over 40 samples; CM loop gain only 19.6 to 23.8 dB against systematic
+       ratio errors of the mirrors
+     - high
+     - fast_hot joins the locked corners. Error pair at L = 4 um, 0.7 of each
+       first-stage load on vcmfb at the CMFB diode's vds, the local part a
+       replica of xm6 at its length, and the tail, sinks and bias diode all
+       at L = 8 um, so the mirror ratios are width ratios
+     - output_cm_error at every corner ((pending)); cm_loop t0_db (pending);
+       the stretch row output_cm_samples, 40 samples at tt and fast_hot
+       ((pending)); runs/crossings.md ((pending))
+   * - F2
+     - differential loop gain 40.8 to 50 dB, nominal gain error -1.12 % at
+       ff, 1.08 V, 105 C, worst of 40 samples -1.27 %
+     - high
+     - input pair at 80/4 um, sinks at 80/8 um, and a 1.5/1 um cross-coupled
+       pMOS pair at the first-stage outputs whose negative conductance
+       cancels about half of the stage's
+     - dm_loop t0_db (pending) at the corners and (pending) at the crossings;
+       gain_error_nominal ((pending)); gain_error, 40 samples at slow_cold
+       and slow_hot ((pending)); core_open_loop_gain in
+       signoff/cusp_core.toml ((pending))
+   * - F3
+     - two 2.4 pF Miller capacitors (3,200 um2 of MIM) give 99 to 113 deg of
+       differential margin and are most of the core's area
+     - medium
+     - Cc of 1.0 pF (26 by 26 um), which saves 1,848 um2 of MIM
+     - dm_phase_margin at every corner ((pending)); cusp_core.area_um2
+       (pending)
+   * - F4
+     - a script of the project's own for LU.b and the wide-metal spacing
+       would duplicate a check that signoff makes
+     - medium
+     - no such script is written; the kit's KLayout deck that signoff's drc
+       runs on cusp_core flags LU.b and M1.e, and its main rules hold M1.f
+       and M2.e to M5.f
+     - signoff's drc on the drawn core ((pending))
+   * - F5
+     - start-up judged voc and vod against their own final average, so a
+       record with voc stuck at 1.05 V and vod at 0 passed as 0.96 us
+     - high
+     - voc is judged against v(vocm) within 25 mV, the specification's output
+       CM limit, and vod against zero within 40 mV, four times the 9 mV
+       offset limit; a signal that ends the window outside its band fails
+     - the start-up row ((pending)); tests/test_wave.py with
+       tests/cases/startup_stuck.dat, which must fail
+   * - F6
+     - headroom not gated, and the bench missed the tightest devices (the
+       CMFB pair and tail, xm3b/xm4b)
+     - high
+     - the headroom bench lists every MOS device with ngspice's show command
+       at vicm 0.6 and 0.8 V and vid -100, 0 and +100 mV; the CMFB pair moved
+       to L = 4 um and xm3b/xm4b to L = 1 um at 7 uA
+     - headroom_margin, 50 mV or more at every corner ((pending));
+       runs/crossings.md ((pending))
+
+The first stage's local common-mode loop (xm3a/xm4a on cm1) read below -16 dB
+at every corner with the outer loop closed, so it is no stability concern.
+
+The two rules of the specification's IHP note, LU.b and the wide-metal
+spacing, are held by signoff's drc, which runs the kit's KLayout deck on the
+drawn core. That deck flagged both on a probe layout (an N+ area 40 um from its
+substrate tie raised LU.b, two Metal1 lines 0.20 um apart beside a 0.5 um line
+raised M1.e), and the project writes no check that the sign-off command
+makes, so no script of its own measures them.
+
+Review of the changed loads and CMFB
+------------------------------------
+
+The change of the first-stage loads (0.3 on the local common mode, 0.7 on
+vcmfb, and the cross-coupled pair) and of the CMFB error amplifier was reviewed
+once before the core was drawn, from the specification, the plan and the
+changed netlists (ota.spice, cmfb.spice, bias.spice). The review modelled the
+feedback network from the plan, with an assumed Cf, and worked on the
+schematic with lumped capacitance standing in for extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - no failing case found in a review of the changed loads and CMFB, from
+       the specification, the plan and the changed netlists, with short
+       simulations of its own at the five corners and eleven crossings
+     - none
+     - none
+     - the rows and runs below
+   * - A2
+     - the cross-coupled pair reaches the latch point (first-stage
+       differential conductance zero) at ss, 1.32 V, -40 C if it is made
+       about 1.5 times wider
+     - low, a margin
+     - kept at 1.5/1 um; 200 mismatch seeds at that crossing and at slow_cold
+       showed 57 to 65 dB of DC loop gain with no latch
+     - dm_loop t0_db at every corner and crossing ((pending), (pending))
+   * - A3
+     - xm1 keeps only 57 mV of saturation margin at fs, 1.08 V, 105 C
+     - low, a margin
+     - none; 50 mV is held
+     - runs/crossings.md ((pending))
+   * - A4
+     - the DC loop gain reads 48.2 dB at ss with res bcs, 1.08 V, 105 C and
+       vicm 0.8 V, 0.2 dB over the plan's budget
+     - low, a margin
+     - none; the gain error there stays within the 0.75 % aim
+     - runs/crossings.md (dm_loop at vicm 0.7 V, (pending); gain_error
+       (pending))
+   * - A5
+     - parasitic capacitance on the drawn core lowers the CM phase margin:
+       57.6 deg with 100 fF on n1, n2, cm1 and the outputs and 50 fF on the
+       CMFB nodes, 54.4 deg at three times that, at ff, 1.08 V, 105 C
+     - low
+     - none
+     - cm_phase_margin on the extracted core ((pending)); runs/crossings.md
+       ((pending))
+
+Found to hold in that review: differential margin 68.5 to 80 deg and CM margin
+59.4 to 70.6 deg at every corner and crossing, start-up within 2.2 us from a
+supply ramp and from all-zero, all-vdd and latched initial states at six
+corners, output CM error within 7.4 mV over 40 seeds at four corners, gain
+error within -0.53 % over 40 seeds, offset 3 sigma of 1.5 mV. Not checked
+there: mismatch combined with the CM margin or with start-up, the matching of
+the CMFB diode to the vcmfb loads in the layout, and PSRR.

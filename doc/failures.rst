@@ -1,36 +1,107 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut was brought up, with its cause
+Each failure below was met while the design was brought up, with its cause
 and the fix that the design now carries. Its figures come from ngspice runs of
-the schematic at tt, or at the corner named, made during bring-up with the
-kit's corner models; those scratch decks are not kept, and the benches that
-now cover each case are named in doc/design_review.rst.
+the schematic at tt, or at the corner named, with the kit's corner models.
+Bring-up decks are not kept, and the benches that now cover each case are
+named in doc/design_review.rst.
 
-======================================== ============================================= ==============================================
-failure                                  cause                                         fix
-======================================== ============================================= ==============================================
-every current zero at the first          the bias diode sat on vbn while the bench     the diode's drain is the iref pin, and an
-operating point (vbn at 0.3 mV)          current entered the iref pin, which was       rppd and cap_cmim filter join it to vbn
-                                         joined to nothing
-gain error -1.4 % at tt (loop gain       sg13_lv nMOS output resistance is low (gm/gds the input pair moved to L = 2 um, the sinks
-near 51 dB)                              of 26 at L = 1 um and 47 at L = 8 um), so     to L = 4 um, the second stage to 50 uA; the
-                                         the input pair and the sinks set the gain     CMFB sense resistors raised to 520 kOhm
-output common mode 10 to 15 mV low       the pMOS bias leg saw vds = vbp while the     solved by the local common-mode loads below,
-                                         reference diode saw vbn, and the nMOS         which no longer take vbp
-                                         output resistance turned the 0.3 V
-                                         difference into 5 % more load current
-a level-shift diode under the pMOS bias  the shift follows vdd through vbp, so it      removed
-leg made the error worse (19 mV at       left the leg at 0.11 V at slow_cold and
-slow_cold)                               0.47 V at fast_cold
-cm_loop read 37 dB at -180 deg           output common mode reaches the summing        0.6 of each load became a replica of the
-                                         nodes through Rf (one fifth), moves the       second-stage pMOS with its gates on the
-                                         tail, and the tail's 5.8 uS output            first-stage common mode (two 1 MOhm rhigh),
-                                         conductance closes a positive loop of gain    so that node has 53 uS of its own and the
-                                         24 inside the CMFB plant                      inner loop falls to about 0.3
-noise total read 6 mVrms                 ngspice's noise totals are already volts      the bench prints inoise_total as it is
-                                         rms, and the bench took a square root
-input pair 40 mV from the edge of        at 105 C the nMOS vgs is lowest, so the pair  second-stage pMOS widened to 240 um, which
-saturation at 0.8 V common mode,         source rides high, while the second-stage     lowers its vsg by about 30 mV; the margin is
-slow_hot                                 vsg sets the drain                            92 mV and the gain error -1.05 % worst
-======================================== ============================================= ==============================================
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - every current zero at the first operating point (vbn at 0.3 mV)
+     - the bias diode sat on vbn while the bench current entered the iref
+       pin, which was joined to nothing
+     - the diode's drain is the iref pin, and an rppd and cap_cmim filter
+       join it to vbn
+   * - gain error -1.4 % at tt (loop gain near 51 dB)
+     - sg13_lv nMOS output resistance is low (gm/gds of 26 at L = 1 um and 47
+       at L = 8 um), so the input pair and the sinks set the gain
+     - the input pair moved to L = 2 um, the sinks to L = 4 um, the second
+       stage to 50 uA, and the CMFB sense resistors raised to 520 kOhm
+   * - output common mode 10 to 15 mV low
+     - the pMOS bias leg saw vds = vbp while the reference diode saw vbn, and
+       the nMOS output resistance turned the 0.3 V difference into 5 % more
+       load current
+     - solved by the local common-mode loads below, which no longer take vbp
+   * - a level-shift diode under the pMOS bias leg made the error worse (19
+       mV at slow_cold)
+     - the shift follows vdd through vbp, so it left the leg at 0.11 V at
+       slow_cold and 0.47 V at fast_cold
+     - removed
+   * - cm_loop read 37 dB at -180 deg
+     - output common mode reaches the summing nodes through Rf (one fifth),
+       moves the tail, and the tail's 5.8 uS output conductance closes a
+       positive loop of gain 24 inside the CMFB plant
+     - 0.6 of each load became a replica of the second-stage pMOS with its
+       gates on the first-stage common mode (two 1 MOhm rhigh), so that node
+       has 53 uS of its own and the inner loop falls to about 0.3
+   * - noise total read 6 mVrms
+     - ngspice's noise totals are already volts rms, and the bench took a
+       square root
+     - the bench prints inoise_total as it is
+   * - input pair 40 mV from the edge of saturation at 0.8 V common mode,
+       slow_hot
+     - at 105 C the nMOS vgs is lowest, so the pair source rides high, while
+       the second-stage vsg sets the drain
+     - second-stage pMOS widened to 240 um, which lowers its vsg by about 30
+       mV; the margin is 92 mV and the gain error -1.05 % worst
+   * - output common-mode error 27.9 mV at ff, 1.32 V, 105 C, over the 25 mV
+       limit
+     - the CMFB error amplifier had diode loads and a gain near 1, so 20 dB
+       of CM loop gain stood against mirror ratios set at different vds
+       (sinks at 0.6 V against the bias diode at 0.45 V, xm3a at 0.37 V
+       against xm6 at 0.6 V)
+     - error pair at L = 4 um, 0.7 of each first-stage load on vcmfb at the
+       CMFB diode's vds, the local part a replica of xm6 at its length, tail,
+       sinks and bias diode all at L = 8 um; CM loop gain 34.4 to 37.2 dB and
+       the error within 5 mV at the five corners
+   * - differential loop gain 40.8 dB at ff, 1.08 V, 105 C, gain error -1.12
+       %
+     - the input pair's gds (7.25 uS at 10 uA, L = 2 um) and the sinks' (11
+       uS at 52 uA, L = 4 um) held the stages to gains of 23 and 41
+     - input pair at L = 4 um, sinks at L = 8 um, and a small cross-coupled
+       pMOS pair at the first-stage outputs whose negative conductance
+       cancels about half of the stage's; loop gain 51.1 to 62.4 dB at the
+       corners and 49.4 dB or more at the crossings
+   * - an input pair of 160/8 um lost phase margin
+     - its gate capacitance on the summing nodes adds a pole inside the loop
+       (figures of that attempt were not kept)
+     - 80/4 um, with the extra gain taken from the cross-coupled pair
+   * - cascoded sinks do not fit
+     - the output swings down to 0.4 V, which leaves no room for two vdsat
+       and their margins at 1.08 V
+     - single sinks at L = 8 um
+   * - a start-up record with voc stuck at 1.05 V and vod at 0 passed as 0.96
+       us
+     - the measurement judged voc and vod against their own final average
+     - voc is judged against v(vocm) within 25 mV and vod against zero, and a
+       signal that ends outside its band fails; tests/cases/startup_stuck.dat
+       must fail
+   * - headroom bench missed the tightest devices (CMFB pair, tail and the
+       vcmfb loads)
+     - it probed named devices of the OTA only
+     - the bench lists every MOS device with ngspice's show command at six
+       input points, and an own row holds the least margin at 50 mV
+   * - samples 18 and 40 of output_cm at fast_hot read -600 mV
+     - the DC solver landed on vbn near -2e14 V with every output at 0 V, a
+       solution with no physical meaning
+     - every DC and AC bench starts the solver with a nodeset of 0.3 V on
+       vbn; the 40 samples then read -4.8 to 7.5 mV
+   * - the device table at fast_hot failed on the pMOS at L = 0.13 um, and n
+       of the 8 um devices read 3 % low
+     - at 105 C the leakage changes sign near the bottom of the sweep, and
+       the spike in gm/Id there passed for the weak-inversion peak; the short
+       pMOS's gm/Id still rises at i_f near 0.05
+     - the peak is sought down to i_f near 3e-3 only, and a device that still
+       cannot be read is named in its table and left out
+   * - core_gain read -25 dB at tt with its outputs at 13 mV
+     - the bench fed each output back to its input at unity for DC, so the
+       input common mode followed the outputs into the all-off state
+     - the bench biases the inputs as the amplifier does, with 20 kOhm to the
+       input common mode and 80 kOhm through an inductor from the output

@@ -79,7 +79,7 @@ as an expected failure rather than adjust the rule to the table.
 sg13_lv devices
 ---------------
 
-n and I_S come from the testbench ``devices``, a gate sweep from -0.3 V to
+n and I_S come from the testbench ``devices``, a gate sweep from -0.6 V to
 1.2 V in 5 mV steps of sg13_lv_nmos and sg13_lv_pmos with W = 10 L, the drain
 at VDD/2 and the source at 0. The pMOS is mirrored (gate and drain negative).
 Fingers are 5 um wide or less, because the model gives about 30 % less
@@ -87,38 +87,41 @@ current for a single pMOS finger 40 um wide than for four of 10 um. The current 
 read at the source, to keep drain leakage out.
 
 The slope factor is n = 1/(phi_t max(gm/Id)), taken at the weak-inversion peak
-of gm/Id. The peak is sought only down to i_f of about 3e-4, because gate
-leakage bends the curve below that. I_S is a third of the current where gm/Id
+of gm/Id. The peak is sought only down to i_f of about 3e-3, because leakage
+bends the curve below that at 105 C and a spike where the leakage changes sign
+would otherwise pass for the peak. At that i_f the ACM gm/Id is within 0.1 %
+of its limit. I_S is a third of the current where gm/Id
 has fallen to 2/3 of the peak, which is i_f = 3 in the ACM model. The gate
 voltage there is the ACM threshold, where the pinch-off voltage equals the
-source voltage. The table is ``migration/devices_tt.csv``, made by ::
+source voltage. The tables are ``migration/devices_CORNER.csv``, one for each
+locked corner, made by ``make devices``, which runs ::
 
-    python3 migration/device_table.py --corner tt
+    python3 migration/device_table.py --corner CORNER
 
-which runs ``signoff sim signoff/cusp_transit.toml devices --corner tt`` and
-extracts from the figures that the deck prints. The other corners are made
-with ``--corner``, and only tt has been run.
-
-====== ====== ===== ==================== ============================
-L (um) kind   n     I_S per square (nA)  gate voltage at i_f = 3 (V)
-====== ====== ===== ==================== ============================
-0.13   nMOS   1.399 115.2                0.454
-0.5    nMOS   1.244 188.1                0.282
-1      nMOS   1.226 197.1                0.253
-2      nMOS   1.219 200.4                0.234
-4      nMOS   1.216 201.9                0.220
-8      nMOS   1.215 203.0                0.209
-0.13   pMOS   1.479 90.1                 0.456
-0.5    pMOS   1.250 56.5                 0.392
-1      pMOS   1.225 54.9                 0.379
-2      pMOS   1.214 53.3                 0.372
-4      pMOS   1.210 51.9                 0.368
-8      pMOS   1.209 51.0                 0.367
-====== ====== ===== ==================== ============================
+for each corner. It runs ``signoff sim signoff/cusp_transit.toml devices
+--corner CORNER`` and extracts from the figures that the deck prints. A device
+whose sweep cannot be read is named in its table and left out. That happens
+once: the pMOS at L = 0.13 um at fast_hot, whose gm/Id keeps rising to
+i_f near 0.05, so its peak lies above the weak-inversion bound. No device of
+the design is that short. The table at tt is:
 
 The nMOS threshold falls with length and the pMOS threshold less so, as the
 process specification states. Values between lengths are interpolated in log
 L.
+
+At the lengths that the design uses, the corners give (from the five committed
+tables):
+
+========== ======= ============= ======= ============= ======= =============
+corner     n, nMOS I_S/sq (nA),  n, nMOS I_S/sq (nA),  n, pMOS I_S/sq (nA),
+           4 um    nMOS 4 um     8 um    nMOS 8 um     1 um    pMOS 1 um
+========== ======= ============= ======= ============= ======= =============
+tt         1.216   201.9         1.215   203.0         1.224   54.9
+slow_cold  1.217   179.9         1.218   181.1         1.203   40.7
+slow_hot   1.223   191.9         1.226   194.7         1.245   67.3
+fast_cold  1.220   201.8         1.217   200.8         1.215   44.4
+fast_hot   1.226   211.2         1.226   212.2         1.257   75.9
+========== ======= ============= ======= ============= ======= =============
 
 Scale factors
 -------------
@@ -220,45 +223,52 @@ Assumptions
 - The feedback network adds about 0.5 pF to the 2 pF load.
 - The original's gain-bandwidth and load are those of Table 4 and Table 3,
   design (1).
-- Only the tt device table has been made, and the first pass has been
-  simulated only at tt, on the schematic.
+- The first pass has been simulated only at tt, on the schematic.
 
 Tuned design
 ------------
 
-The tuned first cut and its changes from the rule-sized first pass are
-described below.
-
-The tuned first cut keeps the two-stage Miller topology of the rule-sized
-pass, made fully differential, and departs from it where the specification
-and SG13G2 demand. Its figures are in the README, from the schematic.
+The tuned design keeps the two-stage Miller topology of the rule-sized pass,
+made fully differential, and departs from it where the specification and
+SG13G2 demand. Its figures are in the README.
 
 ========================= ================================ ==================================================
-item                      rule-sized first pass            tuned first cut, and why
+item                      rule-sized first pass            tuned design, and why
 ========================= ================================ ==================================================
 output                    single-ended                     differential, with CMFB through resistive sensing
-                                                           (rhigh, 520 kOhm per side, bypassed by 0.2 pF)
-input pair                8.65/6.41 um, 0.81 uA            40/2 um, 10 uA each; gm near 220 uS for the noise
-                                                           budget, and a low vgs so the tail keeps 106 mV of
-                                                           margin at slow_cold, 0.6 V common mode
-tail                      15.0/2.44 um, 14.5 uA            16/4 um, 20 uA, twice the bias unit
-first-stage loads         16.06/0.83 um, 0.81 uA           4/2 um on vcmfb (0.4 of the load) and a
-                                                           28.8/0.5 um replica of the second-stage pMOS on
-                                                           the first-stage common mode (0.6), so the output
-                                                           common mode cannot close a positive loop through
-                                                           Rf and the tail
-second-stage pMOS         353.8/0.217 um, 14.5 uA          240/0.5 um, 50 uA; vsg near 0.37 V at slow_hot
-                                                           keeps the input pair in saturation at 0.8 V
-second-stage sink         3.44/5.04 um (bias diode)        40/4 um, five bias units
-compensation              0.25 pF, no nulling resistor     2.4 pF cap_cmim and 2.5 kOhm rppd per side; the
+                                                           (rhigh, 0.95 MOhm per side, bypassed by 0.2 pF)
+input pair                8.65/6.41 um, 0.81 uA            80/4 um, 10 uA each; gm near 220 uS for the noise
+                                                           budget, a low vgs so the tail keeps its margin at
+                                                           1.08 V, and twice the output resistance of 2 um
+tail                      15.0/2.44 um, 14.5 uA            32/8 um, 20 uA, twice the bias unit
+first-stage loads         16.06/0.83 um, 0.81 uA           67.2/1 um on vcmfb (0.7 of the load) and a
+                                                           28.8/1 um replica of the second-stage pMOS on the
+                                                           first-stage common mode (0.3), so the output common
+                                                           mode cannot close a positive loop through Rf and the
+                                                           tail; a 1.5/1 um cross-coupled pair cancels about
+                                                           half of the first stage's output conductance
+second-stage pMOS         353.8/0.217 um, 14.5 uA          480/1 um, 50 uA; vsg near 0.4 V keeps the input pair
+                                                           in saturation at 0.8 V and 105 C
+second-stage sink         3.44/5.04 um (bias diode)        80/8 um, five bias units at the bias diode's length
+compensation              0.25 pF, no nulling resistor     1.0 pF cap_cmim and a 19/1 um rppd per side; the
                                                            nulling resistor moves the right-half-plane zero
-                                                           out, and Cc sets the loop crossover near 3 MHz
-bias                      1.62 uA diode                    10 uA from the bench into an 8/4 um diode, vbn
+                                                           out, and Cc is sized for the phase margin
+CMFB error amplifier      none                             40/4 um nMOS pair on a 32/8 um tail, 96/1 um pMOS
+                                                           diode loads, whose sense side drives the 0.7 part
+                                                           of the first-stage loads
+bias                      1.62 uA diode                    10 uA from the bench into a 16/8 um diode, vbn
                                                            filtered by 20 kOhm and 1 pF
 ========================= ================================ ==================================================
 
-Every nMOS current source uses L of 2 um or more, because the sg13_lv nMOS has
-a gm/gds of only 26 at L = 1 um and 47 at L = 8 um (ngspice operating points of
-single devices at tt, 10 uA and 0.35 V drain, run during bring-up and not kept
-as a bench). The pMOS loads reach
-gm/gds above 100 at L = 2 um and do not limit the gain (operating point of the schematic at tt).
+Every nMOS current source uses L = 8 um and the input and error pairs L =
+4 um, because the sg13_lv nMOS has a gm/gds of only 26 at L = 1 um and 47 at
+L = 8 um (ngspice operating points of single devices at tt, 10 uA and 0.35 V
+drain, run during bring-up and not kept as a bench). With the tail, the bias
+diode and the sinks all at 8 um, every mirror ratio is a ratio of widths. The
+pMOS loads reach gm/gds above 100 at L = 1 um and do not limit the gain
+(operating point of the schematic at tt).
+
+The first cut had 2.4 pF Miller capacitors (40 by 40 um, 3,200 um2 of MIM for
+the pair) and 99 to 113 deg of differential phase margin. At 1.0 pF (26 by
+26 um, 1,352 um2) the margin is 70 to 80 deg on the schematic, and 1,848 um2
+of MIM is saved.
