@@ -5,7 +5,7 @@ The plan was reviewed before design work from the specification and the plan
 alone. Each finding is a failing case worked through the design, with the fix
 that the design now carries and the test or run that covers it. Figures in the
 last column are from one ``signoff run signoff/cusp_transit.toml`` and one
-``signoff run signoff/cusp_core.toml`` over the five corners, (pending), and from ``make crossings`` (runs/crossings.md).
+``signoff run signoff/cusp_core.toml`` over the five corners, with cusp_core extracted and cusp_bias and cusp_fbnet schematic, and from ``make crossings`` (runs/crossings.md).
 
 Review of the plan
 ------------------
@@ -26,16 +26,17 @@ Review of the plan
      - 0.7 of each first-stage load on vcmfb_in at 7 uA with the error
        amplifier's diode at 10 uA, sense resistors bypassed by cap_cmim,
        output pole well above the CM crossover (second stage at 50 uA per
-       side). The CM loop crosses at 2.5 to 4.2 MHz, below the differential
-       loop's 4.2 to 7.4 MHz
-     - cm_phase_margin at every corner ((pending)); the crossing record
-       runs/crossings.md
+       side). The CM loop crosses at 2.3 to 3.9 MHz on the extracted core,
+       below the differential loop's 4.1 to 7.2 MHz
+     - cm_phase_margin at every corner (57.8 to 69.9 deg, worst at fast_hot);
+       the crossing record runs/crossings.md
    * - R2
      - the CM loop cannot be broken on a drawn, flat core
      - high
      - cusp_core has separate pins vcmfb_out and vcmfb_in, joined only in
        cusp_transit.spice
-     - cm_loop breaks between the two pins on the extracted core ((pending))
+     - cm_loop breaks between the two pins on the extracted core (57.8 deg
+       worst, fast_hot)
    * - R3
      - a break at vcmfb misreads the margin (inductor break moves the gate
        load, voltage-only injection reads T + (1 + T) Zs/Zl)
@@ -79,15 +80,16 @@ Review of the plan
      - medium
      - ff, 1.32 V, -40 C with cap bcs and res wcs runs with the other
        crossings by make crossings
-     - runs/crossings.md: (pending)
+     - runs/crossings.md: ff_reswcs_cold reads 65.9 deg of CM margin, above
+       the 57.7 deg of ff, 1.08 V, 105 C, which is the worst crossing
    * - R9
      - a fault patched into a drawn block's schematic stops reaching the
        benches
      - high
      - circuit faults sit in cusp_fbnet and cusp_bias, which stay schematic;
        the core's fault patches its layout script
-     - the two circuit [[fault]] entries and the layout fault (pending),
-       which fails (pending)
+     - the two circuit [[fault]] entries and the layout fault
+       layout_miller_branch_on_n1, which fails lvs in signoff/cusp_core.toml
    * - R10
      - one K_mu for every device misstates the migration by the electron over
        hole mobility, since every device changes kind
@@ -133,7 +135,7 @@ Found by the first simulations of the first cut.
        loop gain
      - medium
      - second-stage pMOS wide (480/1 um) for a vsg near 0.4 V
-     - headroom_margin at every corner ((pending))
+     - headroom_margin at every corner (80 to 170 mV, 83 mV at slow_hot)
 
 Review of the first cut
 -----------------------
@@ -159,9 +161,10 @@ transients at four corners and fifteen crossings. These are its faults.
        first-stage load on vcmfb at the CMFB diode's vds, the local part a
        replica of xm6 at its length, and the tail, sinks and bias diode all
        at L = 8 um, so the mirror ratios are width ratios
-     - output_cm_error at every corner ((pending)); cm_loop t0_db (pending);
-       the stretch row output_cm_samples, 40 samples at tt and fast_hot
-       ((pending)); runs/crossings.md ((pending))
+     - output_cm_error at every corner (-4.7 to +4.9 mV); cm_loop t0_db 34.4
+       to 37.2 dB at the corners and 33.4 dB or more at the crossings; the
+       stretch row output_cm_samples, 40 samples at tt and fast_hot (-6.4 to
+       +7.1 mV); runs/crossings.md (within 4.7 mV at every crossing)
    * - F2
      - differential loop gain 40.8 to 50 dB, nominal gain error -1.12 % at
        ff, 1.08 V, 105 C, worst of 40 samples -1.27 %
@@ -169,17 +172,18 @@ transients at four corners and fifteen crossings. These are its faults.
      - input pair at 80/4 um, sinks at 80/8 um, and a 1.5/1 um cross-coupled
        pMOS pair at the first-stage outputs whose negative conductance
        cancels about half of the stage's
-     - dm_loop t0_db (pending) at the corners and (pending) at the crossings;
-       gain_error_nominal ((pending)); gain_error, 40 samples at slow_cold
-       and slow_hot ((pending)); core_open_loop_gain in
-       signoff/cusp_core.toml ((pending))
+     - dm_loop t0_db 51.2 to 62.5 dB at the corners and 49.4 dB or more at
+       the crossings; gain_error_nominal (-0.36 % worst, slow_hot);
+       gain_error, 40 samples at slow_cold and slow_hot (-0.53 % worst,
+       slow_hot); core_open_loop_gain in signoff/cusp_core.toml (64.5 dB at
+       slow_hot, 67.1 to 76.5 dB elsewhere, extracted)
    * - F3
      - two 2.4 pF Miller capacitors (3,200 um2 of MIM) give 99 to 113 deg of
        differential margin and are most of the core's area
      - medium
      - Cc of 1.0 pF (26 by 26 um), which saves 1,848 um2 of MIM
-     - dm_phase_margin at every corner ((pending)); cusp_core.area_um2
-       (pending)
+     - dm_phase_margin at every corner (68.0 to 78.3 deg on the extracted
+       core, worst at fast_cold); cusp_core.area_um2 19,843 um2
    * - F4
      - a script of the project's own for LU.b and the wide-metal spacing
        would duplicate a check that signoff makes
@@ -187,7 +191,7 @@ transients at four corners and fifteen crossings. These are its faults.
      - no such script is written; the kit's KLayout deck that signoff's drc
        runs on cusp_core flags LU.b and M1.e, and its main rules hold M1.f
        and M2.e to M5.f
-     - signoff's drc on the drawn core ((pending))
+     - signoff's drc on the drawn core (no violation on cusp_core)
    * - F5
      - start-up judged voc and vod against their own final average, so a
        record with voc stuck at 1.05 V and vod at 0 passed as 0.96 us
@@ -195,7 +199,7 @@ transients at four corners and fifteen crossings. These are its faults.
      - voc is judged against v(vocm) within 25 mV, the specification's output
        CM limit, and vod against zero within 40 mV, four times the 9 mV
        offset limit; a signal that ends the window outside its band fails
-     - the start-up row ((pending)); tests/test_wave.py with
+     - the start-up row (1.14 to 2.34 us); tests/test_wave.py with
        tests/cases/startup_stuck.dat, which must fail
    * - F6
      - headroom not gated, and the bench missed the tightest devices (the
@@ -204,8 +208,8 @@ transients at four corners and fifteen crossings. These are its faults.
      - the headroom bench lists every MOS device with ngspice's show command
        at vicm 0.6 and 0.8 V and vid -100, 0 and +100 mV; the CMFB pair moved
        to L = 4 um and xm3b/xm4b to L = 1 um at 7 uA
-     - headroom_margin, 50 mV or more at every corner ((pending));
-       runs/crossings.md ((pending))
+     - headroom_margin, 50 mV or more at every corner (80 to 170 mV, 83 mV at
+       slow_hot); runs/crossings.md (57.6 mV at fs, 1.08 V, 105 C, xm1)
 
 The first stage's local common-mode loop (xm3a/xm4a on cm1) read below -16 dB
 at every corner with the outer loop closed, so it is no stability concern.
@@ -250,27 +254,28 @@ schematic with lumped capacitance standing in for extraction.
      - low, a margin
      - kept at 1.5/1 um; 200 mismatch seeds at that crossing and at slow_cold
        showed 57 to 65 dB of DC loop gain with no latch
-     - dm_loop t0_db at every corner and crossing ((pending), (pending))
+     - dm_loop t0_db at every corner and crossing (51.2 to 62.5 dB, 49.4 dB
+       or more)
    * - A3
      - xm1 keeps only 57 mV of saturation margin at fs, 1.08 V, 105 C
      - low, a margin
      - none; 50 mV is held
-     - runs/crossings.md ((pending))
+     - runs/crossings.md (57.6 mV at fs, 1.08 V, 105 C, xm1)
    * - A4
      - the DC loop gain reads 48.2 dB at ss with res bcs, 1.08 V, 105 C and
        vicm 0.8 V, 0.2 dB over the plan's budget
      - low, a margin
      - none; the gain error there stays within the 0.75 % aim
-     - runs/crossings.md (dm_loop at vicm 0.7 V, (pending); gain_error
-       (pending))
+     - runs/crossings.md (dm_loop at vicm 0.7 V, 49.4 dB or more; gain_error
+       -0.45 %)
    * - A5
      - parasitic capacitance on the drawn core lowers the CM phase margin:
        57.6 deg with 100 fF on n1, n2, cm1 and the outputs and 50 fF on the
        CMFB nodes, 54.4 deg at three times that, at ff, 1.08 V, 105 C
      - low
      - none
-     - cm_phase_margin on the extracted core ((pending)); runs/crossings.md
-       ((pending))
+     - cm_phase_margin on the extracted core (57.8 to 69.9 deg, worst at
+       fast_hot); runs/crossings.md (57.7 deg at ff, 1.08 V, 105 C)
 
 Found to hold in that review: differential margin 68.5 to 80 deg and CM margin
 59.4 to 70.6 deg at every corner and crossing, start-up within 2.2 us from a

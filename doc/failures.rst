@@ -3,9 +3,10 @@ Design failures
 
 Each failure below was met while the design was brought up, with its cause
 and the fix that the design now carries. Its figures come from ngspice runs of
-the schematic at tt, or at the corner named, with the kit's corner models.
-Bring-up decks are not kept, and the benches that now cover each case are
-named in doc/design_review.rst.
+the schematic at tt, or at the corner named, with the kit's corner models, and
+the layout's from signoff's drc and extraction of cusp_core while it was
+drawn. Bring-up decks are not kept, and the benches that now cover each case
+are named in doc/design_review.rst.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,12 @@ named in doc/design_review.rst.
        input common mode followed the outputs into the all-off state
      - the bench biases the inputs as the amplifier does, with 20 kOhm to the
        input common mode and 80 kOhm through an inductor from the output
+   * - drc flagged M1.d (Metal1 area) at the cross-coupled pair
+     - the contact bar on a single-finger gate held less than 0.09 um2 of Metal1
+     - the gate bars reach 0.2 um past the outer contacts
+   * - drc flagged M2.d and M4.d (metal area) at lone via stacks beside xrz1, xrz2 and under the capacitor plates
+     - pads of 0.29 um are too small where no other metal joins them
+     - via stacks use 0.4 um pads
+   * - n1 and n2 carried 234 and 215 fF of wiring in the first draft
+     - each tap strip lay 0.4 um below the n1 gate track but 1.4 um from the n2 one
+     - the tap strips are centred between rows, which gives 216.5 and 217.4 fF
