@@ -13,6 +13,7 @@ unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(DEPS)
+	@echo "signoff/pending, not met or not built yet:"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 tt: $(DEPS)

@@ -270,5 +270,6 @@ pMOS loads reach gm/gds above 100 at L = 1 um and do not limit the gain
 
 The first cut had 2.4 pF Miller capacitors (40 by 40 um, 3,200 um2 of MIM for
 the pair) and 99 to 113 deg of differential phase margin. At 1.0 pF (26 by
-26 um, 1,352 um2) the margin is 70 to 80 deg on the schematic, and 1,848 um2
-of MIM is saved.
+26 um, 1,352 um2) the margin is 70 to 80 deg on the schematic and 68 to 78
+deg on the extracted core (dm_loop at the five corners, ``signoff sim`` before
+and ``signoff run`` after the core was drawn), and 1,848 um2 of MIM is saved.

@@ -90,7 +90,7 @@ Every row is met. The specification's schematic-only rows (gain error, offset, s
 
 The start-up row ends when voc is within 25 mV of v(vocm) and vod within 40 mV of zero (four times the 9 mV offset limit), and fails if either ends the 20 us window outside its band. The headroom row is the least Vds - Vdsat of every conducting MOS device at input common mode 0.6 and 0.8 V and vid of -100, 0 and +100 mV.
 
-What is not built yet (the Python model and its agreement row, the yield estimate, the block sigma benches, the full migration report and the datasheet) stands in signoff/pending, which every run prints.
+What is not built yet (the Python model and its agreement row, the yield estimate, the block sigma benches, the full migration report and the datasheet) stands in signoff/pending, which `make signoff` prints before it runs signoff.
 
 ## Sign-off
 
