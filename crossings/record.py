@@ -27,8 +27,7 @@ class RecordError(Exception):
 
 
 def crossing_corners():
-    config = tomllib.loads((ROOT / CONFIG).read_text())
-    return [corner for corner in config["corner"]]
+    return tomllib.loads((ROOT / CONFIG).read_text())["corner"]
 
 
 def drawn_cells():
@@ -68,6 +67,12 @@ def netlist_note(text):
         if line.startswith("Not a sign-off. "):
             return line.removeprefix("Not a sign-off. ").split("; runs in")[0]
     raise RecordError("signoff sim did not say which netlists it simulated")
+
+
+def check_expected(figures, corner, expected):
+    missing = [figure for figure in expected if (corner, figure) not in figures]
+    if missing:
+        raise RecordError(f"{', '.join(missing)} not printed at {corner}")
 
 
 def judge(span, bounds):
@@ -110,7 +115,9 @@ def main(argv=None):
         drawn = drawn_cells()
         limits = spec_limits()
         rows, misses = [], []
+        expected = sorted(figure for figure in {**limits, **BUDGETS} if figure.split(".")[0] in BENCHES)
         for corner in corners:
+            check_expected(figures, corner["name"], expected)
             for bench in BENCHES:
                 found = sorted(key[1] for key in figures if key[0] == corner["name"] and key[1].startswith(bench + "."))
                 if not found:

@@ -49,3 +49,10 @@ def test_netlist_note_is_required():
     assert record.netlist_note(OUTPUT) == "Schematic of cusp_bias, cusp_fbnet"
     with pytest.raises(record.RecordError, match="which netlists"):
         record.netlist_note("dm_loop sf_lv_cold: pm_deg=75.5\n")
+
+
+def test_figure_missing_at_a_crossing_fails():
+    figures = record.parse(OUTPUT, ["sf_lv_cold"])
+    record.check_expected(figures, "sf_lv_cold", ["dm_loop.t0_db", "gain_error.error_pct"])
+    with pytest.raises(record.RecordError, match="dm_loop.pm_deg, cm_loop.t0_db not printed at sf_lv_cold"):
+        record.check_expected({}, "sf_lv_cold", ["dm_loop.pm_deg", "cm_loop.t0_db"])
