@@ -3,9 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := closed_loop dm_loop cm_loop gain_error offset output_cm supply transient noise settling
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 DEPS := build/.deps
+comma := ,
+space := $(subst ,, )
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test unit signoff tt headroom devices first-pass rule-ota crossings gds layout-png
+.PHONY: test unit signoff tt headroom devices first-pass rule-ota crossings gds layout-png plots yield figures
 
 test: unit gds signoff
 
@@ -13,7 +15,7 @@ unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(DEPS)
-	@echo "signoff/pending, not met or not built yet:"; sed 's/^/  /' signoff/pending
+	@echo "signoff/pending, not met or not built yet:"; if [ -s signoff/pending ]; then sed 's/^/  /' signoff/pending; else echo "  (empty)"; fi
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 tt: $(DEPS)
@@ -32,7 +34,7 @@ crossings: $(DEPS)
 	$(PYTHON) crossings/record.py
 
 rule-ota: $(DEPS)
-	signoff sim signoff/cusp_transit.toml rule_ota --corner tt
+	signoff sim signoff/cusp_transit.toml rule_ota --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0
 
 gds:
 	$(KLAYOUT) -r layout/core.py
@@ -43,3 +45,13 @@ layout-png: gds
 $(DEPS):
 	$(PYTHON) -m pip install -q numpy pytest
 	mkdir -p build && touch $@
+
+plots: $(DEPS)
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py
+
+yield: $(DEPS)
+	$(PYTHON) -m cusp_transit.yields
+
+figures:
+	$(PYTHON) doc/figures.py

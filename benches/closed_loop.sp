@@ -24,5 +24,9 @@ let bw_mhz = f_3db/1e6
 let peaking_db = db(g_peak/g_low)
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+* curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop.dat gain
 .endc
 .end

@@ -22,5 +22,10 @@ let vn_uvrms = inoise_total * 1e6
 let out_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
 echo "out_uvrms = $&out_uvrms"
+* density for the datasheet plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
 .endc
 .end

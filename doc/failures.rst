@@ -115,3 +115,15 @@ are named in doc/design_review.rst.
    * - n1 and n2 carried 234 and 215 fF of wiring in the first draft
      - each tap strip lay 0.4 um below the n1 gate track but 1.4 um from the n2 one
      - the tap strips are centred between rows, which gives 216.5 and 217.4 fF
+   * - the model bench read the OTA's open-loop gain 10 % high (4030 against
+       3631 at tt)
+     - the summing nodes floated at AC, so each output saw Rf and Rin in
+       series, while in the closed loop it sees Rf into a virtual ground
+     - the model bench holds the summing nodes at AC ground through 1 F,
+       and the model's gain agrees with the transistors within 0.0004 %
+   * - the model bench could not read the network's resistors under the
+       fault rf_unit_missing
+     - each resistor was taken from the two ends of the swing, and one side
+       of the faulty network carries almost no current there
+     - each resistor is a least-squares fit of voltage against current over
+       the swing

@@ -103,7 +103,197 @@ for each corner. It runs ``signoff sim signoff/cusp_transit.toml devices
 whose sweep cannot be read is named in its table and left out. That happens
 once: the pMOS at L = 0.13 um at fast_hot, whose gm/Id keeps rising to
 i_f near 0.05, so its peak lies above the weak-inversion bound. No device of
-the design is that short. The table at tt is:
+the design is that short. The tables below are those five files, with W = 10 L.
+
+.. list-table:: slope factor n
+   :header-rows: 1
+
+   * - kind
+     - L (um)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - nmos
+     - 0.13
+     - 1.399
+     - 1.302
+     - 1.259
+     - 1.513
+     - 1.401
+   * - nmos
+     - 0.5
+     - 1.244
+     - 1.229
+     - 1.222
+     - 1.270
+     - 1.251
+   * - nmos
+     - 1
+     - 1.226
+     - 1.221
+     - 1.220
+     - 1.240
+     - 1.235
+   * - nmos
+     - 2
+     - 1.218
+     - 1.218
+     - 1.221
+     - 1.226
+     - 1.228
+   * - nmos
+     - 4
+     - 1.216
+     - 1.217
+     - 1.223
+     - 1.220
+     - 1.226
+   * - nmos
+     - 8
+     - 1.215
+     - 1.218
+     - 1.226
+     - 1.217
+     - 1.226
+   * - pmos
+     - 0.13
+     - 1.479
+     - 1.417
+     - 1.362
+     - 1.653
+     - not extracted
+   * - pmos
+     - 0.5
+     - 1.250
+     - 1.226
+     - 1.258
+     - 1.258
+     - 1.284
+   * - pmos
+     - 1
+     - 1.224
+     - 1.203
+     - 1.245
+     - 1.215
+     - 1.257
+   * - pmos
+     - 2
+     - 1.214
+     - 1.194
+     - 1.240
+     - 1.199
+     - 1.247
+   * - pmos
+     - 4
+     - 1.210
+     - 1.191
+     - 1.238
+     - 1.193
+     - 1.243
+   * - pmos
+     - 8
+     - 1.209
+     - 1.190
+     - 1.237
+     - 1.192
+     - 1.241
+
+.. list-table:: I_S per square (nA)
+   :header-rows: 1
+
+   * - kind
+     - L (um)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - nmos
+     - 0.13
+     - 115.2
+     - 56.7
+     - 135.7
+     - 82.5
+     - 184.7
+   * - nmos
+     - 0.5
+     - 188.1
+     - 149.8
+     - 180.9
+     - 180.0
+     - 210.2
+   * - nmos
+     - 1
+     - 197.1
+     - 168.6
+     - 185.7
+     - 196.4
+     - 210.4
+   * - nmos
+     - 2
+     - 200.4
+     - 176.7
+     - 189.0
+     - 201.4
+     - 210.5
+   * - nmos
+     - 4
+     - 201.9
+     - 179.9
+     - 191.9
+     - 201.8
+     - 211.2
+   * - nmos
+     - 8
+     - 203.0
+     - 181.1
+     - 194.7
+     - 200.8
+     - 212.2
+   * - pmos
+     - 0.13
+     - 90.1
+     - 60.3
+     - 96.4
+     - 86.7
+     - not extracted
+   * - pmos
+     - 0.5
+     - 56.5
+     - 41.6
+     - 68.0
+     - 47.2
+     - 78.9
+   * - pmos
+     - 1
+     - 54.9
+     - 40.7
+     - 67.3
+     - 44.4
+     - 75.9
+   * - pmos
+     - 2
+     - 53.3
+     - 39.4
+     - 66.2
+     - 42.2
+     - 73.6
+   * - pmos
+     - 4
+     - 51.9
+     - 38.2
+     - 65.0
+     - 40.6
+     - 71.8
+   * - pmos
+     - 8
+     - 51.0
+     - 37.3
+     - 64.1
+     - 39.5
+     - 70.5
 
 The nMOS threshold falls with length and the pMOS threshold less so, as the
 process specification states. Values between lengths are interpolated in log
@@ -189,21 +379,103 @@ ibias from its own supply, so the supply current excludes it. The input
 common mode is 0.6 V, and the inverting input follows the output through
 10 MOhm and 1 F, so the operating point is found in open loop while the input
 is an AC ground above about 1e-8 Hz. The figures below are from the
-schematic at tt (27 C), from one run of ::
+schematic at the five corners, from one run of ``make rule-ota``, which is ::
 
-    signoff sim signoff/cusp_transit.toml rule_ota --corner tt
+    signoff sim signoff/cusp_transit.toml rule_ota --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0
 
-================== ================== =================================
-figure             rule-sized, tt     original (Table 4, design (1))
-================== ================== =================================
-DC gain            65.6 dB            73 dB
-unity-gain freq.   6.41 MHz           1.00 MHz
-phase margin       49.9 deg           65 deg
-supply current     15.0 uA            27 uA
-================== ================== =================================
+Table 4, design (1), gives the original 73 dB of DC gain, 1.00 MHz of
+unity-gain frequency, 65 deg of phase margin and 27 uA.
 
-The output sits at 0.601 V and the first-stage output at 0.904 V. At that
-operating point (read with ngspice's show command from the same deck, run
+.. list-table:: rule-sized first pass, open loop into 2 pF
+   :header-rows: 1
+
+   * - corner
+     - DC gain
+     - unity-gain freq.
+     - phase margin
+     - supply current
+     - first-stage output
+   * - tt
+     - 65.6 dB
+     - 6.41 MHz
+     - 49.9 deg
+     - 15.0 uA
+     - 0.904 V
+   * - slow_cold
+     - 66.0 dB
+     - 7.21 MHz
+     - 51.2 deg
+     - 13.2 uA
+     - 0.674 V
+   * - slow_hot
+     - 62.7 dB
+     - 4.80 MHz
+     - 53.1 deg
+     - 14.8 uA
+     - 0.813 V
+   * - fast_cold
+     - 67.9 dB
+     - 8.64 MHz
+     - 45.8 deg
+     - 15.4 uA
+     - 1.015 V
+   * - fast_hot
+     - 60.8 dB
+     - 5.63 MHz
+     - 47.9 deg
+     - 16.3 uA
+     - 1.161 V
+
+The tuned design at the same corners is below. Its open-loop gain is the row
+core_open_loop_gain of ``signoff run signoff/cusp_core.toml`` (extracted
+core, 2 pF and 100 kOhm per side). The crossover and phase margin are those of
+the differential loop closed through the feedback network (feedback factor
+near 0.2, bench dm_loop) and the supply current is that of the whole amplifier,
+both from ``signoff run signoff/cusp_transit.toml`` on the extracted core.
+The tuned OTA's gain-bandwidth is therefore about five times the crossover.
+
+.. list-table:: tuned design, extracted core
+   :header-rows: 1
+
+   * - corner
+     - open-loop gain
+     - loop crossover
+     - loop phase margin
+     - supply current
+   * - tt
+     - 70.0 dB
+     - 5.46 MHz
+     - 73.6 deg
+     - 142 uA
+   * - slow_cold
+     - 71.4 dB
+     - 6.45 MHz
+     - 78.3 deg
+     - 141 uA
+   * - slow_hot
+     - 64.5 dB
+     - 4.10 MHz
+     - 77.8 deg
+     - 142 uA
+   * - fast_cold
+     - 76.5 dB
+     - 7.17 MHz
+     - 68.0 deg
+     - 144 uA
+   * - fast_hot
+     - 67.1 dB
+     - 4.66 MHz
+     - 68.6 deg
+     - 144 uA
+
+The first pass loses 5 dB of gain from cold to hot and its phase margin falls
+to 45.8 deg at fast_cold. Its first-stage output moves from 0.67 V to 1.16 V
+across the corners, because the second-stage pMOS runs at i_f near 0.1 and its
+vsg follows the threshold. At fast_hot that leaves the pMOS driver 0.16 V of
+vsg.
+
+At tt the output sits at 0.601 V and the first-stage output at 0.904 V. At
+that operating point (read with ngspice's show command from the same deck, run
 outside signoff) the input pair has gm = 17.5 uS, which with Cc alone would
 give 11 MHz. M6 adds 0.13 pF of gate-drain overlap across Cc, so the
 unity-gain frequency falls short of the 10 MHz that the scaling aims at, and
@@ -223,7 +495,7 @@ Assumptions
 - The feedback network adds about 0.5 pF to the 2 pF load.
 - The original's gain-bandwidth and load are those of Table 4 and Table 3,
   design (1).
-- The first pass has been simulated only at tt, on the schematic.
+- The first pass is simulated on the schematic only, and open loop only.
 
 Tuned design
 ------------
@@ -273,3 +545,63 @@ the pair) and 99 to 113 deg of differential phase margin. At 1.0 pF (26 by
 26 um, 1,352 um2) the margin is 70 to 80 deg on the schematic and 68 to 78
 deg on the extracted core (dm_loop at the five corners, ``signoff sim`` before
 and ``signoff run`` after the core was drawn), and 1,848 um2 of MIM is saved.
+
+Changes and reasons
+-------------------
+
+Every change from the rule-sized pass to the tuned design is listed below with
+its reason. The figures come from the tables above, from Design failures and
+from the last ``signoff run`` of both configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - change
+     - reason
+     - shown by
+   * - every device changes kind, for an nMOS input pair
+     - the input common mode reaches 0.8 V at a 1.08 V supply, which leaves
+       0.28 V for a pMOS pair's vsg and its tail, against a pMOS threshold
+       of 0.36 V or more. The nMOS at L = 4 um has a threshold near 0.22 V
+       and 3.7 times the I_S per square of the pMOS at 1 um, so the pair
+       reaches its gm at a low vgs
+     - headroom row, device tables
+   * - differential output, with the CMFB driving 0.7 of each first-stage load
+     - the specification asks for a fully differential amplifier whose
+       output common mode follows vocm. The other 0.3 of each load holds the
+       first-stage common mode locally, because with all of the load on
+       vcmfb the output common mode closed a positive loop through Rf and the
+       tail
+     - cm_loop, output_cm rows
+   * - a nulling resistor in each Miller branch
+     - Rz of about 5 kOhm (19/1 um rppd) against 1/gm near 0.9 kOhm of the
+       second-stage pMOS at 50 uA (ACM estimate at i_f near 2, tt) moves the
+       right-half-plane zero of Cc into the left half plane
+     - dm_loop row
+   * - single devices, no cascodes, and long channels for gain
+     - the output swings from 0.4 V to 0.8 V at 1.08 V, which leaves room for
+       one vdsat and its margin below and above it, not two
+     - headroom row (least margin 80 mV at the corners, 50 mV own limit)
+   * - input pair 80/4 um at 10 uA, second-stage pMOS 480/1 um at 50 uA
+     - a low vgs of the pair and a vsg near 0.4 V of the second stage keep the
+       pair in saturation at 0.8 V input common mode and 105 C, and 220 uS
+       of pair gm holds the noise near 38 uVrms
+     - headroom and noise rows
+   * - sinks, tail and bias diode at L = 8 um, input and error pairs at 4 um, a
+       cross-coupled pMOS pair on the first stage
+     - loop-gain repair. The sg13_lv nMOS has a gm/gds of 26 at L = 1 um, and
+       the first sizing gave 40.8 dB of differential loop gain and -1.12 % of
+       gain error at ff, 1.08 V, 105 C. The repairs give 51.2 to 62.5 dB at
+       the corners and 49.4 dB or more at the crossings
+     - dm_loop, gain_error rows, runs/crossings.md
+   * - Miller capacitors of 1.0 pF
+     - the rule's 0.25 pF leaves 45.8 deg at fast_cold in the first pass, and
+       the first cut's 2.4 pF gave 99 to 113 deg. 1.0 pF gives 68.0 to 78.3
+       deg on the extracted core with 1,848 um2 less MIM than 2.4 pF
+     - dm_loop row
+   * - a 10 uA bench reference into a 16/8 um diode with an RC filter
+     - the specification feeds the bias from a bench current, and ten times
+       the rule's 1.62 uA keeps the mirror ratios of the sinks and tails at
+       five and two units
+     - supply row (142 uA at tt)

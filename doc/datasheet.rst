@@ -1,0 +1,334 @@
+cusp-transit datasheet
+======================
+
+cusp-transit is a fully differential sense amplifier with a closed-loop gain
+of 4 for the telemetry path of a power-management chip on IHP SG13G2. It sits
+between a differential current-sense network and the telemetry ADC, runs from
+the 1.2 V core supply and is used without trim. The output common mode follows
+the vocm pin.
+
+The amplifier is an inverting resistive-feedback stage (Rin of 20 kOhm per
+side, Rf of 80 kOhm with Cf across it) around a fully differential two-stage
+Miller OTA with an nMOS input pair, a nulling resistor in each Miller branch
+and a CMFB that senses the outputs through resistors and drives most of each
+first-stage load. The OTA and its CMFB form the drawn block cusp_core. The
+bias diode cusp_bias and the feedback network cusp_fbnet are not drawn.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - pin
+     - direction
+     - function
+   * - inp, inn
+     - input
+     - differential input, each through Rin to a summing node
+   * - outp, outn
+     - output
+     - differential output, v(outp) - v(outn) = 4 (v(inp) - v(inn))
+   * - vocm
+     - input
+     - output common-mode reference
+   * - iref
+     - input
+     - bias current into the pin, sunk by the bias diode
+   * - vdd, vss
+     - supply
+     - core supply and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - parameter
+     - min
+     - typ
+     - max
+   * - supply vdd (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - temperature (C)
+     - -40
+     - 27
+     - 105
+   * - input common mode (V)
+     - 0.6
+     - 0.7
+     - 0.8
+   * - differential input (mV)
+     - -100
+     -
+     - 100
+   * - vocm (V)
+     -
+     - 0.6
+     -
+   * - iref (uA)
+     -
+     - 10
+     -
+   * - load per output (pF)
+     -
+     - 2
+     -
+
+The input resistance is Rin, 20 kOhm per side. The source impedance of the
+sense network does not enter the gain, which is defined pin to pin, but it
+loads the network with Rin. The testbenches drive the inputs through 100 Ohm
+per side, vocm through 10 kOhm, and iref from a 10 uA source.
+
+Figures
+-------
+
+Every figure below comes from the last ``signoff run`` of the two sign-off
+configurations (``make signoff``), at the five locked corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 10 10 50
+
+   * - corner
+     - process
+     - vdd (V)
+     - temp (C)
+     - passives
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08
+     - -40
+     - res, cap and hbt wcs
+   * - slow_hot
+     - ss
+     - 1.08
+     - 105
+     - res, cap and hbt wcs
+   * - fast_cold
+     - ff
+     - 1.32
+     - -40
+     - res, cap and hbt bcs
+   * - fast_hot
+     - ff
+     - 1.32
+     - 105
+     - res, cap and hbt bcs
+
+The source column says what each figure is computed on. "extracted" is a
+testbench of the whole amplifier or of the OTA with cusp_core as its
+extracted layout (capacitance only) and cusp_bias and cusp_fbnet as
+schematics, which signoff's report names "schematic" because the run is
+mixed. "schematic" is a testbench of cusp_fbnet alone. "model" is the Python
+model (below) fed with block runs at the same corner. Each cell is the worst
+value at that corner, and a mismatch row holds every one of its fixed-seed
+samples. An empty cell is a corner that the row does not visit. Stretch rows
+are printed and gate nothing. The rows named in the specification carry its
+limits, and the others are the project's own rows.
+
+.. include:: figures.rst
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (doc/plots.py) from ``signoff sim``
+runs of the testbenches closed_loop, dm_loop, cm_loop, settling and noise at
+the five corners, with cusp_core extracted and cusp_bias and cusp_fbnet
+schematic. The PNGs are committed and the waveforms are not.
+
+.. figure:: closed_loop.png
+
+   Closed-loop differential gain, pin to pin, input common mode 0.7 V.
+
+.. figure:: dm_loop.png
+
+   Differential loop gain, closed through the feedback network.
+
+.. figure:: cm_loop.png
+
+   Common-mode loop gain.
+
+.. figure:: step.png
+
+   Differential output for a 400 mV output step.
+
+.. figure:: noise.png
+
+   Input-referred noise density, referred to the sense source.
+
+Model
+-----
+
+cusp_transit/model.py computes the gain error, the input-referred offset and
+the noise from block parameters. With side ratios k_p and k_n of Rf to Rin,
+their mean k and the mean feedback factor beta of 1/(1 + k_p) and 1/(1 + k_n),
+the model is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - equation
+   * - ideal gain
+     - G0 = (1 - beta) / beta, which is k when the sides match
+   * - closed-loop gain
+     - G = G0 / (1 + 1 / T) with the loop gain T = A beta
+   * - gain error
+     - G / 4 - 1
+   * - input-referred offset
+     - (Vos + (beta_p - beta_n) (vic - voc)) / (1 - beta)
+   * - noise density
+     - 2 (4kT (Rin + Rs) (1 + (Rin + Rs) / Rf)) + S(f) ((Rin + Rs + Rf) / Rf)^2
+   * - OTA noise
+     - S(f) = Sw (1 + fc / f)
+   * - noise
+     - the noise density integrated from 1 kHz to 1 MHz
+
+The model bench (``model``, a command bench of cusp_transit/model_bench.py)
+takes every parameter from block runs at its own corner and input common mode
+(0.6 V and 0.8 V), and names the run of each in model.json:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - parameter
+     - block run
+   * - A, Vos, vic, voc
+     - cusp_core with cusp_bias, loaded by cusp_fbnet and 2 pF per side, the
+       loop closed for DC through inductors and the summing nodes held at AC
+       ground. A is the chord over the output swing of a +-100 mV input, and
+       Vos the OTA input where the differential output crosses zero
+   * - Sw, fc
+     - .noise of the same run, with the bench's own resistors noiseless, so
+       that only the OTA's noise is seen
+   * - k_p, k_n, Rin, Rf
+     - cusp_fbnet alone, its nodes forced to the amplifier's voltages, each
+       resistor from a fit of voltage against current
+   * - Rs
+     - the 100 Ohm sense source of the testbenches
+
+The same bench runs the whole amplifier as the gain_error testbench does
+(slope over vid of -100 to +100 mV) and prints the model's gain against it as
+model.agreement_pct. From the last ``signoff run signoff/cusp_transit.toml``
+(model bench, nominal, both input common modes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - loop gain (dB)
+     - gain error (%)
+     - agreement (%)
+     - noise (uVrms)
+   * - tt
+     - 57.1, 53.5
+     - -0.140, -0.211
+     - 0.00013, 0.00019
+     - 37.9, 37.7
+   * - slow_cold
+     - 59.2, 55.2
+     - -0.110, -0.173
+     - 0.00001, 0.00004
+     - 33.2, 33.1
+   * - slow_hot
+     - 51.5, 48.7
+     - -0.266, -0.364
+     - 0.00018, 0.00024
+     - 46.4, 46.2
+   * - fast_cold
+     - 64.1, 59.1
+     - -0.062, -0.111
+     - 0.00009, 0.00019
+     - 30.6, 30.5
+   * - fast_hot
+     - 53.2, 50.4
+     - -0.219, -0.300
+     - 0.00028, 0.00038
+     - 43.3, 43.2
+
+The model's offset is below 2 nV at every corner, because the nominal
+circuit is symmetric. Its noise is within 0.5 % of the noise testbench at tt,
+and it uses the DC noise gain only, so the OTA input capacitance and Cf are
+not in it. The agreement holds for nominal runs. In a mismatch sample each of
+the bench's decks draws its own mismatch, so the model and the transistors no
+longer see the same circuit, and the agreement is not a figure there.
+
+With one Rf unit missing (the fault rf_unit_missing_model of
+signoff/cusp_transit.toml), the model's gain error is -14.0 % and the row
+model_gain_error fails. signoff's faults check records the fault as caught.
+
+Yield estimate
+--------------
+
+``make yield`` (cusp_transit/yields.py) draws 500 samples on the model at
+slow_cold and slow_hot (1.08 V), with a fixed seed. Each sample takes the
+ratio error of each side from the sigma of the ratio rows and the OTA offset
+from the sigma of the OTA offset rows, at the same corner of the same
+``signoff run``, and is judged at both input common modes. It writes
+runs/yield.md, whose figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OTA offset sigma
+     - ratio sigma, each side
+     - gain yield, +-1.5 %
+     - worst gain error
+     - 3 sigma offset
+     - offset yield, +-9 mV
+   * - slow_cold
+     - 0.411 mV
+     - 0.110 %
+     - 100 %
+     - -0.36 %
+     - 1.46 mV
+     - 100 %
+   * - slow_hot
+     - 0.425 mV
+     - 0.110 %
+     - 100 %
+     - -0.55 %
+     - 1.51 mV
+     - 100 %
+
+The transistors' own 40 samples give -0.53 % of worst gain error and 1.70 mV
+of 3 sigma offset at slow_hot. The model's 3 sigma offset is about 11 % lower,
+which is the standard error of a sigma taken from 40 samples. The ratio sigma is the
+same at every corner because the fixed seeds give every corner the same
+draws.
+
+Area
+----
+
+The drawn core, cusp_core, is 108.4 um by 183.05 um. Its area from the last
+``signoff run signoff/cusp_core.toml`` is in the figures above. It is drawn by
+layout/core.py and checked by signoff's drc and lvs, and its extraction holds
+1,624 fF of wiring capacitance.
+
+cusp_bias and cusp_fbnet are not drawn, so their layout area is not known.
+The sum of their device areas (W times L of each device, with no spacing,
+guard or tie) is 880 um2 for cusp_bias (the 16/8 um diode, a 1/76 um rppd and
+a 26 by 26 um cap_cmim) and 4,198 um2 for cusp_fbnet (twelve 2/153.6 um rppd
+units including the two end dummies, and two 16 by 16 um cap_cmim).
+
+Not characterised
+-----------------
+
+PSRR, CMRR, linearity beyond the gain slope over +-100 mV, and large-signal
+behaviour outside the input range are not simulated. Mismatch is run on the
+rows that name samples only, and not combined with the common-mode loop's
+margin or with start-up.
