@@ -8,6 +8,7 @@ import time
 import numpy as np
 
 from cusp_transit import model
+from cusp_transit.devices import ExtractionError, parse_figures, single
 from cusp_transit.model import ModelError, Parameters
 from cusp_transit.wave import MeasureError, column, read_wrdata
 
@@ -26,7 +27,6 @@ MIN_CURRENT_A = 1e-7
 CORNER_TOLERANCE = 0.01
 TIMEOUT_S = 900
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # a singular matrix on the first try is no failure: gmin stepping follows, and its own
 # failure ends in one of these
 FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small", re.IGNORECASE)
@@ -234,26 +234,11 @@ def check_log(text, where):
 def read_figures(text, names, where):
     """The values that the deck printed as `name = value`, exactly one for each name."""
     check_log(text, where)
-    wanted = set(names)
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise MeasureError(f"{where}:{number}: {name} is printed more than once")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"{where}:{number}: cannot read {name} from {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{where}:{number}: {name} is {value}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{where}: no value printed for {', '.join(missing)}")
-    return found
+    try:
+        printed = parse_figures(text)
+        return {name: single(printed, name) for name in names}
+    except ExtractionError as error:
+        raise MeasureError(f"{where}: {error}") from None
 
 
 def run_deck(folder, name, text, names, timeout=TIMEOUT_S):

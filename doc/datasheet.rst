@@ -260,7 +260,7 @@ model.agreement_pct. From the last ``signoff run signoff/cusp_transit.toml``
      - 43.3, 43.2
 
 The model's offset is below 2 nV at every corner, because the nominal
-circuit is symmetric. Its noise is within 0.5 % of the noise testbench at tt,
+circuit is symmetric. Its noise is within 0.5 % of the noise testbench at tt (extracted core),
 and it uses the DC noise gain only, so the OTA input capacitance and Cf are
 not in it. The agreement holds for nominal runs. In a mismatch sample each of
 the bench's decks draws its own mismatch, so the model and the transistors no
@@ -305,8 +305,8 @@ runs/yield.md, whose figures are:
      - 1.51 mV
      - 100 %
 
-The transistors' own 40 samples give -0.53 % of worst gain error and 1.70 mV
-of 3 sigma offset at slow_hot. The model's 3 sigma offset is about 11 % lower,
+The transistors' own 40 samples (extracted core, same run) give -0.53 % of
+worst gain error and 1.70 mV of 3 sigma offset at slow_hot. The model's 3 sigma offset is about 11 % lower,
 which is the standard error of a sigma taken from 40 samples. The ratio sigma is the
 same at every corner because the fixed seeds give every corner the same
 draws.

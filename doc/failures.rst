@@ -116,7 +116,7 @@ are named in doc/design_review.rst.
      - each tap strip lay 0.4 um below the n1 gate track but 1.4 um from the n2 one
      - the tap strips are centred between rows, which gives 216.5 and 217.4 fF
    * - the model bench read the OTA's open-loop gain 10 % high (4030 against
-       3631 at tt)
+       3631, signoff sim of the model bench at tt, extracted core)
      - the summing nodes floated at AC, so each output saw Rf and Rin in
        series, while in the closed loop it sees Rf into a virtual ground
      - the model bench holds the summing nodes at AC ground through 1 F,

@@ -551,7 +551,8 @@ Changes and reasons
 
 Every change from the rule-sized pass to the tuned design is listed below with
 its reason. The figures come from the tables above, from Design failures and
-from the last ``signoff run`` of both configurations.
+from the last ``signoff run`` of both configurations, on the extracted core.
+The nulling-resistor figures are a hand estimate from the ACM equations.
 
 .. list-table::
    :header-rows: 1
@@ -586,7 +587,7 @@ from the last ``signoff run`` of both configurations.
    * - input pair 80/4 um at 10 uA, second-stage pMOS 480/1 um at 50 uA
      - a low vgs of the pair and a vsg near 0.4 V of the second stage keep the
        pair in saturation at 0.8 V input common mode and 105 C, and 220 uS
-       of pair gm holds the noise near 38 uVrms
+       of pair gm holds the noise near 38 uVrms (noise row, tt)
      - headroom and noise rows
    * - sinks, tail and bias diode at L = 8 um, input and error pairs at 4 um, a
        cross-coupled pMOS pair on the first stage

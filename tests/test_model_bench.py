@@ -36,10 +36,10 @@ def test_known_logs():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("model_bench_missing.log", "no value printed for slope_1"),
-    ("model_bench_garbled.log", "cannot read slope_1"),
+    ("model_bench_missing.log", "figure slope_1 is missing"),
+    ("model_bench_garbled.log", "slope_1 is not a number"),
     ("model_bench_nan.log", "slope_1 is nan"),
-    ("model_bench_twice.log", "slope_0 is printed more than once"),
+    ("model_bench_twice.log", "slope_0 printed 2 times"),
     ("model_bench_error.log", "no such vector"),
     ("model_bench_aborted.log", "Timestep too small"),
 ])
