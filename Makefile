@@ -54,9 +54,10 @@ $(DEPS):
 	$(PYTHON) -m pip install -q numpy pytest
 	touch $@
 
+# PLOT_OPTIONS passes --config, --corner or --out on to doc/plots.py
 plots: $(DEPS)
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(PLOT_OPTIONS)
 
 yield: $(DEPS)
 	$(PYTHON) -m cusp_transit.yields

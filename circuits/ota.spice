@@ -6,25 +6,31 @@ xm2 n2 in_n tail vss sg13_lv_nmos w=80u l=4u ng=16
 * tail, 2x the bias unit
 xm5 tail vbn vss vss sg13_lv_nmos w=32u l=8u ng=8
 
-* loads, 3 uA on the local common mode and 7 uA on vcmfb per side
+* loads, 3 uA on the local common mode and 12 uA on vcmfb per side
 * the local part holds the first-stage common mode, so the output common mode fed back
 * through rf and the tail cannot form a positive loop
-xm3a n1 cm1 vdd vdd sg13_lv_pmos w=28.8u l=1u ng=6
-xm4a n2 cm1 vdd vdd sg13_lv_pmos w=28.8u l=1u ng=6
-xrc1 n1 cm1 vss rhigh w=0.5u l=500u
-xrc2 n2 cm1 vss rhigh w=0.5u l=500u
+xm3a n1 cm1 vdd vdd sg13_lv_pmos w=43.2u l=1u ng=9
+xm4a n2 cm1 vdd vdd sg13_lv_pmos w=43.2u l=1u ng=9
+
+* the resistor bodies sit in an n-well on vdd, so cm1 follows the supply and the loads
+* on cm1 pass no supply ripple to n1 and n2 above the local loop's bandwidth
+xrc1 n1 cm1 vdd rhigh w=0.5u l=500u
+xrc2 n2 cm1 vdd rhigh w=0.5u l=500u
 
 * cross-coupled pair, 0.2 uA each
+* below the latch threshold, since n1 and n2 now carry 15 uA of load each
 xm3c n1 n2 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1
 xm4c n2 n1 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1
 
-* vcmfb loads, 0.7x the cmfb diode
-xm3b n1 vcmfb vdd vdd sg13_lv_pmos w=67.2u l=1u ng=14
-xm4b n2 vcmfb vdd vdd sg13_lv_pmos w=67.2u l=1u ng=14
+* vcmfb loads, 1.2x the cmfb diode
+xm3b n1 vcmfb vdd vdd sg13_lv_pmos w=115.2u l=1u ng=24
+xm4b n2 vcmfb vdd vdd sg13_lv_pmos w=115.2u l=1u ng=24
 
 * second stage, 50 uA per side
-xm6 outp n1 vdd vdd sg13_lv_pmos w=480u l=1u ng=96
-xm8 outn n2 vdd vdd sg13_lv_pmos w=480u l=1u ng=96
+* 720 um keeps vsg low, so n1 sits high enough to leave the input pair 50 mV of
+* saturation at the gain-8 tap (0.78 V) with 1.08 V and 105 C
+xm6 outp n1 vdd vdd sg13_lv_pmos w=720u l=1u ng=150
+xm8 outn n2 vdd vdd sg13_lv_pmos w=720u l=1u ng=150
 
 * sinks, 5x the bias unit
 * the bias diode sits near 0.45 V and the sinks near 0.6 V, so the cmfb absorbs the
@@ -32,9 +38,23 @@ xm8 outn n2 vdd vdd sg13_lv_pmos w=480u l=1u ng=96
 xm7 outp vbn vss vss sg13_lv_nmos w=80u l=8u ng=20
 xm9 outn vbn vss vss sg13_lv_nmos w=80u l=8u ng=20
 
-* miller compensation, 1 pF with nulling resistor
-xrz1 n1 z1 vss rppd w=1u l=19u
-xcc1 z1 outp cap_cmim w=26u l=26u
-xrz2 n2 z2 vss rppd w=1u l=19u
-xcc2 z2 outn cap_cmim w=26u l=26u
+* buffer gate bias, 2.5 uA
+* vcg is two gate-source drops above vss, so x1 and x2 sit one sink vgs up
+xmbn pb vbn vss vss sg13_lv_nmos w=4u l=8u ng=1
+xmbp pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmbq vcg pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmda vcg vcg ycg vss sg13_lv_nmos w=2u l=1u ng=1
+xmdb ycg ycg vss vss sg13_lv_nmos w=4u l=8u ng=1
+
+* common-gate buffers, 5 uA each
+xmg1 n1 vcg x1 vss sg13_lv_nmos w=16u l=1u ng=4
+xmg2 n2 vcg x2 vss sg13_lv_nmos w=16u l=1u ng=4
+xms1 x1 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2
+xms2 x2 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2
+
+* miller compensation through the buffers, 1 pF
+* each capacitor ends on a low-impedance node held from vss, so supply ripple on n1 and n2
+* no longer reaches the outputs through it, and no right-half-plane zero is left to null
+xcc1 x1 outp cap_cmim w=26u l=26u
+xcc2 x2 outn cap_cmim w=26u l=26u
 .ends cusp_ota

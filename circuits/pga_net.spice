@@ -33,10 +33,17 @@ xsh_r sh_a sh_b vss rppd w=1u l=76.6u
 xsh_c sh_b sh_c cap_cmim w=28u l=28u
 xsh_sw_n sh_c in_n sel2 selb2 vdd vss cusp_pga_switch
 * off, the tie shorts the network on itself, so that the switches' charge leaves it at once,
-* and each end is held at its own input through a weak device of 1 to 3 Mohm, so that no
-* node floats while both inputs see the same coupling; the 2 to 5 Mohm that this leaves
-* across the inputs costs under 0.2 dB of loop gain
+* and each end is held at its own input through a weak device (1 to 3 Mohm at tt, up to
+* 100 Mohm at slow_cold), so that no node floats while both inputs see the same coupling;
+* the resistance that this leaves across the inputs costs under 0.2 dB of loop gain
+* the tie is a transmission gate, because at slow_cold its nmos sits below threshold with
+* the inputs near 0.7 V, and charge left on the network by an overdrive then drained through
+* the holds into in_p and in_n as a differential error for about 15 us
 xsh_tie sh_a selb2 sh_c vss sg13_lv_nmos w=0.5u l=0.13u
+* 1 um keeps it under 80 kohm at slow_cold over inputs of 0.6 to 0.78 V, so the network
+* shares an overdrive's charge within about 0.1 us
+xsh_tie_p sh_a sel2 sh_c vdd sg13_lv_pmos w=1u l=0.13u
+* the holds stay nmos, since with the tie closed what drains through them is common mode
 xsh_hold_p sh_a selb2 in_p vss sg13_lv_nmos w=0.15u l=20u
 xsh_hold_n sh_c selb2 in_n vss sg13_lv_nmos w=0.15u l=20u
 

@@ -39,19 +39,26 @@ def drawn_cells():
 
 
 def spec_limits():
-    """Bounds of each figure at each gain: the locked rows judge the reset gain, and the own
-    rows with a gain of their own judge gains 2 and 8."""
+    """Bounds of each figure at each gain from the specification's rows, which judge the reset gain."""
     locked = tomllib.loads((ROOT / "signoff" / "cusp_transit.limits.toml").read_text())
-    own = tomllib.loads((ROOT / "signoff" / "rows" / "gains.toml").read_text())
     result = {}
     for row in locked["spec"]:
         if "samples" not in row and "at" not in row:
             result.setdefault(row["figure"], {}).setdefault(RESET_GAIN, (row.get("min"), row.get("max")))
-    for row in own.get("spec", []):
-        if "samples" in row or row.get("stretch"):
-            continue
-        for gain in row.get("at", {}).get("gain", []):
-            result.setdefault(row["figure"], {}).setdefault(int(gain), (row.get("min"), row.get("max")))
+    return result
+
+
+def own_limits():
+    """Bounds of each figure at each gain from the project's own nominal rows: those with gains of
+    their own judge gains 2 and 8, and those with none the reset gain."""
+    result = {}
+    for path in (ROOT / "signoff" / "cusp_transit.toml", ROOT / "signoff" / "rows" / "gains.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if "samples" in row or "corners" in row or row.get("stretch") or "." not in row.get("figure", ""):
+                continue
+            gains = row.get("at", {}).get("gain", [RESET_GAIN])
+            for gain in gains if isinstance(gains, list) else [gains]:
+                result.setdefault(row["figure"], {}).setdefault(int(gain), (row.get("min"), row.get("max")))
     return result
 
 
@@ -137,10 +144,11 @@ def main(argv=None):
         netlists = netlist_note(result.stdout)
         drawn = drawn_cells()
         limits = spec_limits()
+        own = own_limits()
         rows, misses = [], []
         for gain in GAINS:
-            expected = sorted(figure for figure, bounds in {**limits, **BUDGETS}.items()
-                              if figure.split(".")[0] in BENCHES and gain in bounds)
+            expected = sorted({figure for table in (limits, own, BUDGETS) for figure, bounds in table.items()
+                               if figure.split(".")[0] in BENCHES and gain in bounds})
             for corner in corners:
                 check_expected(figures, corner["name"], gain, expected)
                 for bench in BENCHES:
@@ -150,7 +158,7 @@ def main(argv=None):
                         raise RecordError(f"{bench} printed no figure at {corner['name']}, gain {gain}")
                     for figure in found:
                         span = figures[corner["name"], gain, figure]
-                        for source, table in (("specification", limits), ("budget", BUDGETS)):
+                        for source, table in (("specification", limits), ("own row", own), ("budget", BUDGETS)):
                             if gain not in table.get(figure, {}):
                                 continue
                             bounds = table[figure][gain]

@@ -8,9 +8,9 @@ the telemetry ADC, runs from the 1.2 V core supply and is used without trim.
 The output common mode follows the vocm pin. Gain 4 is the reset gain.
 
 The amplifier is an inverting resistive-feedback stage around a fully
-differential two-stage Miller OTA with an nMOS input pair, a nulling resistor
-in each Miller branch and a CMFB that senses the outputs through resistors and
-drives most of each first-stage load. The OTA and its CMFB form the drawn
+differential two-stage Miller OTA with an nMOS input pair, each Miller
+capacitor fed back through a common-gate buffer, and a CMFB that senses the
+outputs through resistors and drives most of each first-stage load. The OTA and its CMFB form the drawn
 block cusp_core. The feedback network cusp_pga_net is a string of 45 rppd units
 per side whose taps reach the OTA inputs through transmission-gate Kelvin
 switches, with one switched Cf per gain and a switched shaping network for
@@ -234,10 +234,11 @@ Curves
 
 The curves are drawn by ``make plots`` (doc/plots.py) from ``signoff sim``
 runs of the testbenches closed_loop, dm_loop, cm_loop, settling and noise at
-the five corners and gain 4, with cusp_core extracted and cusp_bias and the
-feedback network schematic. They were drawn with the gain-4 network cusp_fbnet
-before cusp_pga_net replaced it, and have not been redrawn since. The PNGs are
-committed and the waveforms are not.
+tt, with gains 2, 4 and 8 overlaid in each figure. cusp_core is simulated as
+its extracted layout and cusp_bias and cusp_pga_net as schematics, and each
+title names the testbench, the corner and the gains. The PNGs are committed
+and the waveforms are not. The PNGs in place still predate cusp_pga_net and
+show one gain only, and will be redrawn once the core's second cut is drawn.
 
 .. figure:: closed_loop.png
 
@@ -520,8 +521,9 @@ Not characterised
 -----------------
 
 CMRR, linearity beyond the gain slope over the input range, and large-signal
-behaviour outside the input range are not simulated. Supply rejection is
-simulated at 1 MHz only (stretch rows supply_rejection_cm and
+behaviour outside the input range are not simulated, except for the recovery
+from a 300 mV differential overdrive (row overload_recovery). Supply rejection
+is simulated at 1 MHz only (stretch rows supply_rejection_cm and
 supply_rejection_dm). Mismatch is run on the rows that name samples only, and
 not combined with the common-mode loop's margin, with start-up or with a
 change of gain. The mixed-signal bench runs the RTL, not the routed netlist,

@@ -505,3 +505,136 @@ start-up within 1.59 us, recovery from +-100 mV at gain 8 within 0.42 us, and
 the logic's counts and overlap cycle. Not checked there: the flow, the logic at
 gate level, mismatch at slow_cold and the fast corners, and select lines held
 at mid-rail.
+
+Review of the gains as built
+----------------------------
+
+The gains as built were read as a designer reads them: the netlist of
+cusp_pga_net, the RTL and its bench, the flow script and the mixed-signal
+waveform at slow_cold, with a fresh-clone CI run under ``time`` and decks of
+the reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - CI took 163 CPU-minutes (23.6 min on 8 cores), about 85 min on a
+       2-core machine before the network and the macro are drawn
+     - high
+     - shorter benches (CPU_BENCHES), never by dropping a row, corner, gain
+       or sample
+     - the CPU figure of the fresh-clone CI run in the README
+   * - G2
+     - at gain 8 the DC loop gain is 42.9 to 44.5 dB at the hot 1.08 V
+       crossings against the 45 dB budget, and the headroom at fs, 1.08 V,
+       105 C is 42.6 mV against 50 mV
+     - medium
+     - the core's second cut (C1 below)
+     - the Crossings record at gain 8; signoff/pending (crossings_budgets)
+   * - G3
+     - the Crossings record labelled the project's own rows at gains 2 and 8
+       and the headroom row "specification"
+     - low
+     - each figure is judged against the specification's rows, the
+       project's own rows and the plan's budgets apart, each labelled by its
+       source
+     - crossings/record.py and its tests (test_limits_by_source)
+   * - G4
+     - the datasheet's curves showed the gain-4 network cusp_fbnet only
+     - low
+     - CURVES_FIX
+     - ``make plots``
+   * - G5
+     - ``make tt`` on a fresh clone printed "there is no file
+       build/gds/cusp_core.gds" for every bench and exited 0
+     - high
+     - TT_FIX
+     - .ci/run runs ``make tt`` on its fresh clone before ``make test``
+   * - G6
+     - after a 300 mV overdrive for 3 us at gain 8 and slow_cold the output
+       drifts +0.25 mV (0.16 %) 6 us later, from charge left on the off
+       gain-2 shaping network, whose nMOS tie and holds sit below threshold
+     - medium
+     - the tie is a transmission gate (a 1/0.13 um pMOS on sel2 beside the
+       nMOS on selb2)
+     - OVERLOAD_ROW
+
+Review of the core's second cut
+-------------------------------
+
+The second cut of cusp_ota was reviewed once before it was drawn, from the
+specification, the plan and the first and second netlists of the OTA, by
+ngspice runs of the reviewer's own on the schematic at the five corners and
+at the crossings fs, sf, ff and tt at 1.08 V. The cut feeds each Miller
+capacitor through a common-gate nMOS buffer (xmg1, xmg2, 5 uA) whose source
+is held from vss, puts the bodies of the local common-mode resistors on vdd,
+widens the second-stage pMOS to 720 um and keeps the cross-coupled pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - the DC loop gain at gain 8 and vicm 0.8 V is 42.3 dB (ff, 1.08 V,
+       105 C) to 43.1 dB (ss, 1.08 V, 105 C) against the 45 dB budget, a
+       gain error of 0.76 % against 0.75 % at fs and ff at 1.08 V and 105 C.
+       The input pair's drain conductance (7.3 of 9.8 uS at n1) sets it,
+       and the buffer carries only the Miller current
+     - high
+     - none within this topology. No cascode fits under the first stage's
+       output at 1.08 V with the gain-8 tap at 0.78 V (tail 0.56 V, n1
+       0.78 V). The review's suggestion, an input pair of 160/8 um, gave
+       43.4 to 45.5 dB and cut the gain-2 margin to 50 deg with four times
+       the input capacitance. Design failures lists the other attempts
+     - signoff/pending (crossings_budgets), with the best figure; the
+       Crossings record at gain 8
+   * - C2
+     - the supply rejection of 20.4 to 21.5 dB at slow_hot holds only while
+       cm1 has no capacitance to vss: 19.7 dB with 10 fF and 16.4 dB with
+       30 fF
+     - high
+     - cm1 drawn short and shielded by vdd, the resistors over their n-well
+       on vdd, and the rejection judged on the extracted core
+     - the rows supply_rejection_cm and supply_rejection_dm at every corner
+       and gain on the extracted core
+   * - C3
+     - the new diode xmda kept 42.7 mV over its vdsat at fast_hot, under the
+       headroom row's 50 mV
+     - medium
+     - xmda at 2/1 um, a higher inversion level, 106 mV or more
+     - headroom_margin and headroom_margin_gains
+   * - C4
+     - noise rises from 38.5 to 41.8 uVrms at tt and gain 4, and from 65.3
+       to 71.0 uVrms at slow_hot and gain 2 (a stretch row already missed):
+       the buffer sinks put their noise into n1
+     - low
+     - recorded; the limit of 60 uVrms at tt is still met
+     - noise and noise_gains
+   * - C5
+     - in power-down the new nodes vcg, ycg, pb, x1 and x2 are left undriven
+       (vcg still falling at 0.30 V 4.9 us after pd)
+     - low
+     - power-down ties vcg to vss through an nMOS on pd, a line in the
+       power-down table
+     - the power-down work, listed in signoff/pending until built
+
+Checked there and found sound: 62.9 mV or more of headroom for every other
+device at the corners and crossings, 62.9 mV on the input pair at fs,
+1.08 V, 105 C and gain 8; vcg at 0.51 to 0.78 V and x1, x2 at 0.35 to 0.40 V;
+differential margin of 85 to 104 deg (injected at the outputs) and CM margin
+of 60.2 to 72.3 deg; no hysteresis at slow_cold, fast_cold or the cold
+crossings, nor over 40 samples at slow_cold, where twice the cross-coupled
+pair's width latches; start-up within 0.65 us; recovery from a 200 mV
+overdrive at gain 8 in 0.53 us; output CM error of 3.0 to 3.5 mV; supply
+current of 161.4 uA at tt.

@@ -200,6 +200,16 @@ flow's own reports for the logic.
      - the deck names the network's switches and inverters, which are never
        saturated, and the measurement leaves them out (a pattern that matches
        nothing or everything fails)
+   * - after a 300 mV differential overdrive of 3 us at gain 8, the output
+       stayed 0.17 % above its value before the overdrive 6 us later at
+       slow_cold, and took 3.2 us to return within 0.1 % at slow_hot
+     - the overdrive charged the off gain-2 network, whose nMOS tie sits below
+       threshold at 1.08 V with the inputs near 0.7 V, so the charge drained
+       through the holds into in_p and in_n as a differential error for about
+       15 us at slow_cold
+     - the tie is a transmission gate, a 1/0.13 um pMOS on sel2 beside the
+       nMOS. Recovery within 0.76 us at every corner and gain (overload), and
+       gain 2's margins and bandwidth move by under 0.01 deg and 0.01 %
    * - the model bench failed at gain 4 with "figure sum_n_4 is missing"
      - ngspice's note on dynamic gmin stepping went to stderr unbuffered and
        split a printed line of stdout in the shared log
@@ -247,3 +257,72 @@ flow's own reports for the logic.
    * - the testbench printed times in picoseconds labelled ns
      - Icarus formats %0t in the simulation's precision
      - both testbenches set $timeformat
+
+Second cut of the core
+----------------------
+
+Figures from ``signoff sim`` on the schematic of cusp_core at the corner and
+gain named, at 1 MHz for the supply rejection.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix made then
+   * - feeding each Miller capacitor through a common-gate buffer raised the
+       output-CM supply rejection only from 8.3 to 9.8 dB (slow_hot, gain 8)
+     - the Miller path was not the main one. cm1, the midpoint of the local
+       common-mode resistors, has the resistors' body capacitance to vss and
+       stopped following vdd above a few hundred kHz (0.86 of the ripple at
+       1 MHz), so xm3a and xm4a passed the ripple to n1 and n2, which the
+       second stage amplifies into the output common mode
+     - the resistor bodies on vdd (drawn over an n-well), 20.4 to 25.5 dB
+   * - output CM error of 7 to 15 mV after the buffers were added
+     - the buffers draw 5 uA from n1 and n2 that the loads did not supply,
+       so the CMFB pair ran unbalanced
+     - the vcmfb loads at 1.2 times the CMFB diode and the local loads at
+       43.2/1 um with the 720 um second stage, 3.8 mV or less
+   * - differential margin of 51.7 deg at slow_cold and gain 2, crossing at
+       16 MHz, with 2.5 uA buffers of 4/2 um
+     - the buffer's 1/gm in series with Cc, about 29 kOhm, is a left-half
+       plane zero near 5 MHz that lifts the loop gain above its crossover
+     - 5 uA buffers of 16/1 um, 73 deg or more
+   * - core open-loop gain 58.5 dB at slow_hot (limit 62 dB) and gain-8 loop
+       gain 39.8 to 41.5 dB at the hot 1.08 V crossings, with the
+       cross-coupled pair removed or cut to 0.7 to 1.0 um to clear the
+       hysteresis
+     - the pair's negative conductance supplies about 4 dB of the first
+       stage's gain, and at 1.08 V and 105 C the input pair's drain
+       conductance (7.3 of 9.8 uS at n1) sets the rest
+     - the pair kept at 1.5/1 um, which no longer latches once the loads
+       carry 15 uA (no hysteresis over 40 samples at slow_cold and fast_cold,
+       gains 4 and 8)
+   * - a folded-cascode first stage with an nMOS second stage, tried for the
+       gain-8 loop gain, reached 44.6 to 53 dB but left the CM loop with 19
+       to 28 deg of margin and the output-CM rejection at 15.4 to 21 dB
+     - the folding sources on vcmfb gave the CM loop a crossover of 5.7 to
+       9 MHz, and the fold node follows vdd through the cascode's bias,
+       which brings the input pair's drain conductance back into the
+       rejection
+     - not carried: the topology stays a two-stage Miller OTA, and the
+       gain-8 budget stands in signoff/pending with its best figure
+   * - with all of the first-stage load on vcmfb (no local common mode) the
+       rejection reached 21.8 to 25 dB, but cm_loop read 60 dB at -180 deg
+       at 10 Hz
+     - the output common mode, fed back through the string to the input
+       pair's tail, closes a positive loop once n1 and n2 have no local
+       common-mode load, as the first cut found
+     - the local loads on cm1 kept at 3 uA
+   * - the input pair at 40/2 um cleared the gain-8 headroom at fs, 1.08 V,
+       105 C (54 mV) but cost 1.3 dB of loop gain
+     - a shorter, narrower pair raises the tail, but the drain conductance
+       of the lv nMOS at 0.2 to 0.3 V is set by the drain's own field
+       (gm/gds of 20 to 28 from 0.5 to 4 um)
+     - the pair kept at 80/4 um and the second-stage pMOS widened to 720 um,
+       which lowers vsg and lifts n1: 61.3 mV
+   * - the diode xmda kept 42.7 mV over vdsat at fast_hot in the design
+       review
+     - at 8/1 um it sat in weak inversion, where vdsat is near its vgs
+     - 2/1 um, 106 mV or more

@@ -513,18 +513,21 @@ input pair                8.65/6.41 um, 0.81 uA            80/4 um, 10 uA each; 
                                                            budget, a low vgs so the tail keeps its margin at
                                                            1.08 V, and twice the output resistance of 2 um
 tail                      15.0/2.44 um, 14.5 uA            32/8 um, 20 uA, twice the bias unit
-first-stage loads         16.06/0.83 um, 0.81 uA           67.2/1 um on vcmfb (0.7 of the load) and a
-                                                           28.8/1 um replica of the second-stage pMOS on the
-                                                           first-stage common mode (0.3), so the output common
-                                                           mode cannot close a positive loop through Rf and the
-                                                           tail; a 1.5/1 um cross-coupled pair cancels about
-                                                           half of the first stage's output conductance
-second-stage pMOS         353.8/0.217 um, 14.5 uA          480/1 um, 50 uA; vsg near 0.4 V keeps the input pair
-                                                           in saturation at 0.8 V and 105 C
+first-stage loads         16.06/0.83 um, 0.81 uA           115.2/1 um on vcmfb (12 uA, 1.2 times the CMFB
+                                                           diode) and a 43.2/1 um replica of the second-stage
+                                                           pMOS on the first-stage common mode (3 uA), so the
+                                                           output common mode cannot close a positive loop
+                                                           through Rf and the tail; the local resistors' bodies
+                                                           sit on vdd; a 1.5/1 um cross-coupled pair cancels
+                                                           part of the first stage's output conductance
+second-stage pMOS         353.8/0.217 um, 14.5 uA          720/1 um, 50 uA; its low vsg lifts n1, which keeps
+                                                           the input pair in saturation at the gain-8 tap
+                                                           (0.78 V) at 1.08 V and 105 C
 second-stage sink         3.44/5.04 um (bias diode)        80/8 um, five bias units at the bias diode's length
-compensation              0.25 pF, no nulling resistor     1.0 pF cap_cmim and a 19/1 um rppd per side; the
-                                                           nulling resistor moves the right-half-plane zero
-                                                           out, and Cc is sized for the phase margin
+compensation              0.25 pF, no nulling resistor     1.0 pF cap_cmim per side, fed back through a 16/1 um
+                                                           common-gate nMOS buffer at 5 uA (indirect
+                                                           compensation), whose gate comes from a two-diode
+                                                           leg at 2.5 uA; Cc is sized for the phase margin
 CMFB error amplifier      none                             40/4 um nMOS pair on a 32/8 um tail, 96/1 um pMOS
                                                            diode loads, whose sense side drives the 0.7 part
                                                            of the first-stage loads
@@ -552,7 +555,7 @@ Changes and reasons
 Every change from the rule-sized pass to the tuned design is listed below with
 its reason. The figures come from the tables above, from Design failures and
 from the last ``signoff run`` of both configurations, on the extracted core.
-The nulling-resistor figures are a hand estimate from the ACM equations.
+The buffer and supply-rejection figures come from ``signoff sim`` on the schematic of the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -575,19 +578,22 @@ The nulling-resistor figures are a hand estimate from the ACM equations.
        vcmfb the output common mode closed a positive loop through Rf and the
        tail
      - cm_loop, output_cm rows
-   * - a nulling resistor in each Miller branch
-     - Rz of about 5 kOhm (19/1 um rppd) against 1/gm near 0.9 kOhm of the
-       second-stage pMOS at 50 uA (ACM estimate at i_f near 2, tt) moves the
-       right-half-plane zero of Cc into the left half plane
-     - dm_loop row
+   * - each Miller capacitor fed back through a common-gate buffer
+     - a capacitor from the output to n1, which follows vdd, carried supply
+       ripple onto the output common mode, and the first cut needed a
+       nulling resistor for its right-half-plane zero. Ending the capacitor
+       on the source of a buffer held from vss removes both; the buffer's
+       5 uA and 16/1 um keep its 1/gm small enough to leave the differential
+       margin above 70 deg at gain 2
+     - dm_loop and supply_rejection_cm rows
    * - single devices, no cascodes, and long channels for gain
      - the output swings from 0.4 V to 0.8 V at 1.08 V, which leaves room for
        one vdsat and its margin below and above it, not two
      - headroom row (least margin 80 mV at the corners, 50 mV own limit)
-   * - input pair 80/4 um at 10 uA, second-stage pMOS 480/1 um at 50 uA
-     - a low vgs of the pair and a vsg near 0.4 V of the second stage keep the
-       pair in saturation at 0.8 V input common mode and 105 C, and 220 uS
-       of pair gm holds the noise near 38 uVrms (noise row, tt)
+   * - input pair 80/4 um at 10 uA, second-stage pMOS 720/1 um at 50 uA
+     - a low vgs of the pair and a vsg near 0.35 V of the second stage keep
+       the pair in saturation at the gain-8 tap (0.78 V) and 105 C at 1.08 V,
+       and 220 uS of pair gm holds the noise near 42 uVrms (noise row, tt)
      - headroom and noise rows
    * - sinks, tail and bias diode at L = 8 um, input and error pairs at 4 um, a
        cross-coupled pMOS pair on the first stage

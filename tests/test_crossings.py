@@ -43,11 +43,16 @@ def test_garbled_gain_fails():
         record.parse("dm_loop tt gain=two: pm_deg=60.5\n", ["tt"])
 
 
-def test_limits_at_every_gain():
+def test_limits_by_source():
     limits = record.spec_limits()
-    assert limits["dm_loop.pm_deg"][4] == (55, None)
-    assert limits["dm_loop.pm_deg"][2] == (55, None) and limits["dm_loop.pm_deg"][8] == (55, None)
+    assert limits["dm_loop.pm_deg"] == {4: (55, None)}
     assert limits["transient.gain"] == {4: (3.94, 4.06)}
+    assert "headroom.margin_mv" not in limits
+
+    own = record.own_limits()
+    assert own["dm_loop.pm_deg"][2] == (55, None) and own["dm_loop.pm_deg"][8] == (55, None)
+    assert own["cm_loop.pm_deg"] == {2: (45, None), 8: (45, None)}
+    assert own["headroom.margin_mv"] == {4: (50, None), 2: (50, None), 8: (50, None)}
 
 
 def test_other_corners_are_left_out():

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "system_standin.spice"
+OVERLOAD_STANDIN = ROOT / "tests" / "cases" / "overload_standin.spice"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S*)$")
 
 # the stand-in's input resistance and supply coupling
@@ -84,7 +85,42 @@ def test_output_that_never_switches(tmp_path):
     assert not any(re.fullmatch(r"-?[\d.]+(e[-+]?\d+)?", value, re.I) for value in figures.get("hysteresis_mv", []))
 
 
-@pytest.mark.parametrize("name", ["psrr", "source", "hysteresis"])
+def overload_standin(drift="1m"):
+    return OVERLOAD_STANDIN.read_text().replace("1m * v(d)", f"{drift} * v(d)")
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_overload_recovery_of_a_first_order_output(tmp_path, gain):
+    # 100 ns from the 0.4 V clip to 0.16 V, into 0.1 % of 0.16 V, after the 10 ns edge
+    result, figures = run_bench("overload", tmp_path, gain, overload_standin("0"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    settle = 0.1 * math.log(0.24 / 0.16e-3)
+    assert numbers(figures, "recovery_us") == [pytest.approx(settle + 0.005, abs=0.01)]
+
+
+@pytest.mark.parametrize("drift", ["1m", "-1m"])
+def test_overload_reads_the_last_exit_from_the_band(tmp_path, drift):
+    # d charges for 3 us with 10 us, then its 0.26 mV decays into the 0.16 mV band
+    result, figures = run_bench("overload", tmp_path, 4, overload_standin(drift))
+    assert result.returncode == 0, result.stdout + result.stderr
+    charged = 1 - math.exp(-0.3)
+    assert numbers(figures, "recovery_us") == [pytest.approx(10 * math.log(charged / 0.16), abs=0.05)]
+    assert numbers(figures, "end_error_pct") == [pytest.approx(math.copysign(0.089, float(drift[:-1])), abs=0.002)]
+
+
+def test_overload_drift_past_the_record(tmp_path):
+    result, figures = run_bench("overload", tmp_path, 8, overload_standin("2m"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert numbers(figures, "recovery_us") == [pytest.approx(6.0, abs=1e-6)]
+
+
+def test_overload_output_moving_before_the_overdrive(tmp_path):
+    standin = overload_standin().replace("1m * v(d))", "1m * v(d) + 1e3 * time)")
+    _, figures = run_bench("overload", tmp_path, 8, standin)
+    assert "recovery_us" not in figures
+
+
+@pytest.mark.parametrize("name", ["psrr", "source", "hysteresis", "overload"])
 def test_missing_circuit(tmp_path, name):
     result, figures = run_bench(name, tmp_path, standin="\n")
     assert not any(re.fullmatch(r"-?[\d.]+(e[-+]?\d+)?", value, re.I) for values in figures.values() for value in values)

@@ -2,7 +2,7 @@
 
 cusp-transit is a fully differential sense amplifier with a programmable closed-loop gain of 2, 4 or 8 on IHP SG13G2. It sits between a differential current-sense network and the telemetry ADC of a power-management chip, runs from the 1.2 V core supply (1.08 V to 1.32 V, -40 C to 105 C) and is used without trim. The output common mode follows the vocm pin, nominally 0.6 V. Gain 4 is the reset gain and the gain of every row of the specification.
 
-The amplifier is an inverting resistive-feedback stage around a fully differential two-stage Miller OTA. The OTA descends from the Laker and Sansen two-stage Miller OTA, migrated to sg13_lv devices by the channel-length resizing rules of Galup-Montoro, Schneider and Coitinho (Migration). The nMOS input pair and the CMFB error pair use 4 um channels. Most of each first-stage load is driven by the CMFB and the rest holds the first-stage common mode locally, a small cross-coupled pMOS pair raises the first stage's gain, and each Miller branch carries a nulling resistor.
+The amplifier is an inverting resistive-feedback stage around a fully differential two-stage Miller OTA. The OTA descends from the Laker and Sansen two-stage Miller OTA, migrated to sg13_lv devices by the channel-length resizing rules of Galup-Montoro, Schneider and Coitinho (Migration). The nMOS input pair and the CMFB error pair use 4 um channels. Most of each first-stage load is driven by the CMFB and the rest holds the first-stage common mode locally, a small cross-coupled pMOS pair raises the first stage's gain, and each Miller capacitor is fed back through a common-gate nMOS buffer (indirect compensation), whose source is held from vss, so that supply ripple on the first-stage outputs does not reach the output common mode.
 
 The gain is set by where each OTA input taps a fixed string of 45 identical rppd units, which runs from the input pin of its side to the opposite output. The tap's transmission gate carries only the OTA's gate current (a Kelvin switch), so its resistance does not enter the gain, which is the ratio of whole units after the tap to those before it. Each gain switches in its own Cf, and gain 2 also switches a series R and C between the OTA inputs that holds its loop crossover near gain 4's. The CMFB, the OTA and the bias are shared by the three gains. The gain-select logic cusp_gain_ctrl drives the select lines.
 
@@ -67,9 +67,9 @@ Every ratio is a ratio of whole units of one drawn resistor, so heads and contac
 | block | file | contents |
 |---|---|---|
 | cusp_bias | circuits/bias.spice | nMOS diode for the bench current, with an RC filter on vbn |
-| cusp_ota | circuits/ota.spice | nMOS input pair and tail, split pMOS loads with a cross-coupled pair, pMOS second stage with nMOS sinks, Cc and Rz per side |
+| cusp_ota | circuits/ota.spice | nMOS input pair and tail, split pMOS loads with a cross-coupled pair, pMOS second stage with nMOS sinks, Cc per side fed back through a common-gate nMOS buffer |
 | cusp_cmfb | circuits/cmfb.spice | rhigh sense resistors bypassed by cap_cmim, nMOS error pair with diode loads |
-| cusp_pga_net | circuits/pga_net.spice | two strings of 45 rppd units (2/16.825 um, 2.22 kOhm), transmission-gate switches of 28/0.3 um per device at each tap, Cf of 1.01, 0.60 and 0.29 pF per gain with its switch and a tie to its output when off, gain 2's 20 kOhm and 1.2 pF shaping network switched on both sides, the select inverters, end dummies |
+| cusp_pga_net | circuits/pga_net.spice | two strings of 45 rppd units (2/16.825 um, 2.22 kOhm), transmission-gate switches of 28/0.3 um per device at each tap, Cf of 1.01, 0.60 and 0.29 pF per gain with its switch and a tie to its output when off, gain 2's 20 kOhm and 1.2 pF shaping network switched on both sides and tied across by a transmission gate when off, the select inverters, end dummies |
 | cusp_core | circuits/core.spice, layout/core.py | cusp_ota and cusp_cmfb, with the CMFB output and the load gates on separate pins; the drawn block |
 | cusp_transit | circuits/cusp_transit.spice | the whole amplifier |
 | cusp_gain_ctrl | logic/cusp_gain_ctrl.sv, logic/flow/ | gain-select logic, 18 registers, taken through the kit's OpenROAD flow by logic/flow/run.py |
@@ -78,18 +78,53 @@ Every analog block is transistors, rppd, rhigh and cap_cmim of the kit. cusp_cor
 
 ## Layout
 
-layout/core.py draws cusp_core from the kit's PCells with explicit coordinates, 108.4 um by 183.05 um. `make gds` writes build/gds/cusp_core.gds, and `make layout-png` writes doc/cusp_core_layout.png from it with layout/png.py.
+layout/core.py draws cusp_core from the kit's PCells with explicit coordinates, 86.6 um by 196.9 um. `make gds` writes build/gds/cusp_core.gds, and `make layout-png` writes doc/cusp_core_layout.png from it with layout/png.py.
 
-| group | arrangement |
-|---|---|
-| sinks xm7/xm9, tails xm5/xme5 | four sink rows with alternating drains, two tail rows interleaved T E E T and E T T E |
-| input pair xm1/xm2, error pair xme1/xme2 | each a quad of halves crossed over two rows, with a dummy finger tied to the tail at each end |
-| pMOS loads, cross-coupled pair, second stage | one n-well; CMFB diodes A B B A, first-stage loads with drains alternating n1 and n2, xm6/xm8 in four rows with alternating drains |
-| Miller capacitors, sense capacitors | side by side and mirror-symmetric, the nulling resistors on the outer sides |
-| rhigh resistors | xrc and xrs drawn as 50 um segments in series, mirrored left and right |
-| ties | a 1 um ptap1 or ntap1 strip under every row |
+The nMOS rows sit at the bottom and the pMOS rows above them in one n-well. Every row is centred on x = 0 with a 1 um ptap1 or ntap1 strip under it. Sources and drains are taken up to Metal2 tracks across the row, and Metal3 spines at fixed x join the tracks of each net. The two nets of every pair (outp and outn, n1 and n2, in_p and in_n, x1 and x2, vcmfb_out and dref) have spines at mirrored x, drawn over the same length, and alternate rows swap the order of their drain tracks. Metal4 carries the few crossings. The rhigh resistors stand on both sides, xrs1 and xrs2 beside the pairs under their sense capacitors and xrc1 and xrc2 over the n-well beside the narrow pMOS rows under the second stage. Every port is labelled on Metal2 in the top cell.
 
-The Miller capacitors are 1.0 pF (26 by 26 um each) against 2.4 pF (40 by 40 um) in the first cut, which saves 1,848 um2 of MIM. Every port is labelled on Metal2 in the top cell. From the last `signoff run signoff/cusp_core.toml`: drc has no violation in the kit's deck, lvs matches 28 devices and 10 ports, the core's area (cusp_core.area_um2) is 19,843 um2 and its wiring capacitance 1,624 fF.
+Every transistor is drawn with the schematic's finger width and finger count, since the kit's PSP model depends strongly on width and a mirror drawn with other fingers than its reference carries another current. The widths and counts were checked on each instance of the extracted netlist.
+
+| group | fingers | arrangement |
+|---|---|---|
+| sinks xm7/xm9 | 20 of 4 um each, l = 8 um | five rows of eight, A B B A, B A B A, A A B B with outp on the left, B A B A, B A A B, gates contacted below |
+| tails xm5/xme5 | 8 of 4 um each, l = 8 um | two rows, T E E T over E T T E |
+| buffer sinks xms1/xms2 | 2 of 4 um each, l = 8 um | one finger of each per row, x1 x2 over x2 x1, between the xmg halves |
+| buffers xmg1/xmg2 | 4 of 4 um each | two fingers of each per row, whose sides swap from row to row |
+| error pair xme1/xme2 | 8 of 5 um each | two rows, A A B B over B B A A |
+| input pair xm1/xm2 | 16 of 5 um each | four rows, A A B B, B B A A, B B A A, A A B B, in a ptap ring tied to vss by two Metal3 straps of its own |
+| local loads xm3a/xm4a | 9 of 4.8 um each | one row with the drains alternating A B from A at the left end to B at the right, cm1 gates on top |
+| cross-coupled pair xm3c/xm4c | 1 of 1.5 um each | one row, A B with the shared vdd source between them, each drain strapped to the gate contact of its own net |
+| CMFB diodes xmd1/xmd2 | 20 of 4.8 um each | two rows, A B B A A B B A A B over its mirror |
+| vcmfb loads xm3b/xm4b | 24 of 4.8 um each | two rows, B A A B three times over A B B A three times, gates contacted below |
+| second stage xm6/xm8 | 150 of 4.8 um each | five rows of 60, A B B A seven times and A B, each row the mirror of the one below |
+| buffer bias leg | one each, 4 um (xmbn and xmdb at l = 8 um), 2 um for xmda | xmbn, xmdb and xmda at the left end of the buffer rows, xmbp and xmbq at the left end of the local-load row |
+| Miller capacitors xcc1/xcc2 | | over the second stage, mirrored, each top plate fed by a via stack from its x spine |
+| sense capacitors xcs1/xcs2 | | over xrs1 and xrs2 |
+| rhigh resistors | | xrc as sixteen 31.25 um segments with the cm1 ends inside, xrs as ten 35 um segments |
+
+The dummy fingers have the width and length of the row they end, with gate, source and drain on vss in the nMOS rows and on vdd in the pMOS rows, or on the source of the input pair and the error pair (tail and etail). A row that ends on a drain, or whose source is a signal net (the local loads, the cross-coupled pair, xms and xmg), has its dummies in diffusions of their own 0.35 um beyond its ends. No dummy touches a signal net.
+
+The second stage's ntap strips sit 0.15 um lower than the other rows', so the gate tracks above and below a row lie equally far from vdd. With five rows, n1 has its gate track below the row three times and n2 twice, and without that shift n1 carried 3.5 fF more to vdd than n2.
+
+The cm1 track runs over the n-well from one resistor end to the other, between the local loads' vdd track and the vdd tie track of the next row. The cross-coupled row leaves the span from 6 to 12 um on either side of the centre free for the power-down pull-ups on n1 (left, over the n1 gate track) and n2 (right, under the n2 gate track).
+
+`python -m cusp_transit.pair_caps build/extracted/cusp_core.spice` compares the extracted wiring capacitance of each pair (total, and coupling to vdd, vss and vbn), and fails when a row differs by more than 2 % and 1 fF. Every row is within both.
+
+| pair | total fF | to vdd fF | to vss fF | to vbn fF |
+|---|---|---|---|---|
+| in_p, in_n | 84.38, 84.51 | 0.09, 0.07 | 55.43, 55.45 | 0, 0 |
+| n1, n2 | 327.24, 326.45 | 190.83, 190.23 | 5.33, 5.19 | 1.35, 1.25 |
+| outp, outn | 239.73, 239.13 | 60.79, 60.89 | 53.86, 54.43 | 19.50, 19.50 |
+| x1, x2 | 36.05, 36.31 | 3.03, 3.03 | 8.51, 8.56 | 0.95, 1.13 |
+| vcmfb_out, dref | 66.05, 66.37 | 33.75, 33.72 | 1.86, 2.22 | 0, 0 |
+
+cm1 has 0.11 fF to vss and 23.4 fF to vdd (28.1 fF in all, with 2.0 fF to n1 and 2.2 fF to n2). Each segment of xrc1 and xrc2 is extracted with its body on vdd and each segment of xrs1 and xrs2 with its body on vss. lvs does not compare that terminal, so the extracted netlist was read for it.
+
+From the last signoff run of cusp_core's checks on this drawing (signoff/cusp_core.toml with the GDS written by layout/core.py to build/gds_new): drc has no violation in the kit's deck, lvs matches 35 devices and 10 ports, the core's area (cusp_core.area_um2) is 17,050 um2 and its wiring capacitance 2,081 fF, and lvs catches the layout fault.
+
+| corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| core open-loop gain, dB (at least 62) | 67.7 | 69.2 | 63.2 | 72.3 | 64.5 |
 
 The specification's IHP note asks for a script of the project's own that measures LU.b (every N+ area within 20 um of a substrate tie) and the wide-metal spacing rules. The kit's KLayout DRC deck, which signoff's drc runs on cusp_core, holds them as rules of its own, read from the deck: LU.b (20 um) in its latch-up rules, M1.e (0.22 um beside a line wider than 0.3 um over a run above 1 um) and M1.f (0.6 um where width and run pass 10 um) in its Metal1 rules, and M2.e to M5.e (0.24 um beside a line wider than 0.39 um) and M2.f to M5.f (0.6 um) in its rules for Metal2 to Metal5. The 5 um TopMetal2 rule is TM2.bR, one of the deck's recommended rules, and cusp_core draws no TopMetal2. The project writes no check that the sign-off command makes, so no such script exists, and signoff's drc is the check that covers the rules.
 
@@ -194,7 +229,7 @@ The whole amplifier with its logic (mixed_signal, RTL in d_cosim beside the extr
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. `signoff run signoff/cusp_transit.toml` runs every bench at every corner on the extracted core and holds each figure to the locked limits in signoff/cusp_transit.limits.toml. The project's own rows are in signoff/cusp_transit.toml (the gain-4 amplifier, the model and the block sigmas), signoff/rows/gains.toml (gains 2 and 8), signoff/rows/logic.toml (the logic's bench and flow) and signoff/rows/system.toml (the amplifier with its logic, and the rejection, hysteresis and source benches), which it includes. `signoff run signoff/cusp_core.toml` holds the drawn core to drc, lvs and extraction and to its open-loop gain row, and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make signoff` prints first.
+The project needs `signoff`, the sign-off tool installed on the machine. `signoff run signoff/cusp_transit.toml` runs every bench at every corner on the extracted core and holds each figure to the locked limits in signoff/cusp_transit.limits.toml. The project's own rows are in signoff/cusp_transit.toml (the gain-4 amplifier, the model and the block sigmas), signoff/rows/gains.toml (gains 2 and 8), signoff/rows/logic.toml (the logic's bench and flow) and signoff/rows/system.toml (the amplifier with its logic, and the overload, rejection, hysteresis and source benches), which it includes. `signoff run signoff/cusp_core.toml` holds the drawn core to drc, lvs and extraction and to its open-loop gain row, and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make signoff` prints first.
 
 The amplifier also needs ngspice with the OSDI models of the IHP SG13G2 kit under PDK_ROOT and its d_cosim code model with Icarus (ivlng), KLayout with the kit's PCells for the layout, Icarus Verilog for the logic's benches, Yosys with read_slang, OpenROAD and OpenSTA with the OpenROAD flow scripts in FLOW_HOME for the logic's flow, and python3 with venv. The Makefile installs numpy and pytest into a virtual environment under build/venv, which every make target and every post and command line of signoff uses, and matplotlib there for the datasheet's curves (`make plots`).
 
@@ -218,7 +253,7 @@ make test    # unit tests, make gds, then signoff run on each configuration in s
 | `make devices` | remakes the sg13_lv device tables migration/devices_CORNER.csv at every corner |
 | `make first-pass`, `make rule-ota` | remake the rule-sized OTA and run it at every corner (Migration) |
 | `make yield` | 500 samples on the model at slow_cold and slow_hot and gain 4 from the last `signoff run`, and writes the Yield record |
-| `make plots` | runs the curve benches at every corner and writes the datasheet's PNGs with doc/plots.py |
+| `make plots` | runs the curve benches at tt and gains 2, 4 and 8 and writes the datasheet's PNGs with doc/plots.py |
 | `make figures` | writes the results table of this README and doc/figures.rst from the last `signoff run` with doc/figures.py |
 
 ## Documents
