@@ -383,44 +383,50 @@ This change adds the benches that measure them.
    * - S2
      - supply ripple reaches the output common mode at -6.3 dB at 1 MHz
      - serious
-     - the core's second cut (indirect compensation through a cascode)
-     - the stretch rows supply_rejection_cm and supply_rejection_dm at every
-       gain, listed in signoff/pending until met
+     - the core's second cut: each Miller capacitor fed back through a
+       common-gate buffer held from vss, the local common-mode resistors'
+       bodies on vdd (C2)
+     - the rows supply_rejection_cm (stretch, 18.6 to 22.0 dB on the
+       extracted second cut, listed in signoff/pending) and
+       supply_rejection_dm (69.5 dB or more, gating) at every gain
    * - S3
      - with its load gates held, the first stage is bistable at the cold
        corners
      - medium
-     - the core's second cut weakens the cross-coupled pair
-     - the stretch row first_stage_hysteresis (0.1 mV), listed in
-       signoff/pending until met
+     - the core's second cut gives n1 and n2 15 uA of load each, which puts
+       the unchanged cross-coupled pair below its latch threshold
+     - first_stage_hysteresis at every corner and gain, and its 40-sample
+       row at slow_cold (under 10 nV on the extracted second cut)
    * - L1
      - matched groups off centroid, 13 of 17 rows without end dummies
      - medium
-     - the core's second drawing
-     - not covered yet: the second drawing is later work
+     - the core's second drawing: every matched group on a common centroid,
+       shorted dummies of the row's own finger width at both ends of every
+       row
+     - lvs of the second drawing, and the offset rows
    * - L2
      - the same track order in every row makes each pair's parasitics
        unequal (outn to vbn 37.7 fF against outp 15.9 fF)
      - medium
-     - the core's second drawing, with a comparison of the extracted
-       capacitances
-     - not covered yet: the second drawing is later work
+     - the core's second drawing, mirrored rows
+     - ``python -m cusp_transit.pair_caps`` on the extracted core: every pair
+       within 2 % or 1 fF (outp and outn to vbn 19.50 and 19.50 fF)
    * - L3
      - the Miller branches are routed unequally (n1 couples 6.9 fF to
        vcmfb_in against n2's 3.3 fF)
      - minor
-     - the core's second drawing
-     - not covered yet: the second drawing is later work
+     - the core's second drawing, the Miller branches drawn as mirror images
+     - the same comparison (n1 and n2 totals 327.2 and 326.5 fF)
    * - L4
      - the input pair has no tie ring of its own
      - medium
-     - the core's second drawing
-     - not covered yet: the second drawing is later work
+     - a ptap ring around the input pair with straps of its own to vss
+     - drc and lvs of the second drawing
    * - L5
      - the core's floorplan is 19,843 um2 with device boxes covering 52 %
      - minor
      - the core's second drawing, 17,500 um2 or less
-     - cusp_core.area_um2 once redrawn
+     - cusp_core.area_um2 (17,050 um2 from lvs of the second drawing)
 
 Review of the network and logic as designed
 -------------------------------------------
@@ -548,7 +554,8 @@ the reviewer's own.
    * - G4
      - the datasheet's curves showed the gain-4 network cusp_fbnet only
      - low
-     - CURVES_FIX
+     - doc/plots.py draws each curve at gains 2, 4 and 8 on the extracted
+       core and the schematic network, the gains overlaid
      - ``make plots``
    * - G5
      - ``make tt`` on a fresh clone printed "there is no file
@@ -563,7 +570,9 @@ the reviewer's own.
      - medium
      - the tie is a transmission gate (a 1/0.13 um pMOS on sel2 beside the
        nMOS on selb2)
-     - OVERLOAD_ROW
+     - the row overload_recovery (0.1 % within 3 us after a 300 mV
+       overdrive of 3 us) at every corner and gain; without the tie it
+       failed at slow_cold and slow_hot at gain 8
 
 Review of the core's second cut
 -------------------------------
