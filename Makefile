@@ -8,9 +8,9 @@ comma := ,
 space := $(subst ,, )
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: test unit signoff tt headroom devices first-pass rule-ota crossings gds layout-png plots yield figures logic flow
+.PHONY: test unit signoff tt pair-caps headroom devices first-pass rule-ota crossings gds layout-png plots yield figures logic flow
 
-test: unit gds signoff
+test: unit gds pair-caps signoff
 
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
@@ -19,8 +19,13 @@ signoff: $(DEPS) build/cosim/cusp_gain_ctrl.vvp
 	@echo "signoff/pending, not met or not built yet:"; if [ -s signoff/pending ]; then sed 's/^/  /' signoff/pending; else echo "  (empty)"; fi
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-tt: $(DEPS)
-	@for bench in $(BENCHES); do signoff sim signoff/cusp_transit.toml $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; done
+# signoff sim exits 0 when a run prints no value, so its log is searched for that too
+tt: $(DEPS) gds
+	@signoff sim signoff/cusp_transit.toml $(BENCHES) --corner tt --samples 0 > build/tt.log 2>&1; status=$$?; \
+	grep -v '^Not a sign-off' build/tt.log; \
+	if [ $$status -ne 0 ] || grep -q ', not measured' build/tt.log; then \
+	  echo "make tt: a bench failed or gave no value, see build/tt.log" >&2; exit 1; \
+	fi
 
 headroom: $(DEPS)
 	@for corner in $(CORNERS); do signoff sim signoff/cusp_transit.toml headroom --corner $$corner 2>&1 | grep '^headroom' || exit 1; done
@@ -44,6 +49,11 @@ build/cosim/cusp_gain_ctrl.vvp: logic/cusp_gain_ctrl.sv
 
 gds:
 	$(KLAYOUT) -r layout/core.py
+
+# extracted capacitance of each pair of the drawn core, side by side
+pair-caps: $(DEPS) gds
+	signoff extract signoff/cusp_core.toml cusp_core
+	$(PYTHON) -m cusp_transit.pair_caps build/extracted/cusp_core.spice
 
 layout-png: gds
 	$(KLAYOUT) -r layout/png.py

@@ -11,7 +11,8 @@ vsn sn cm dc 0 ac -0.5
 xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
-.nodeset v(xdut.vbn)=0.3
+* the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping
+.nodeset v(xdut.vbn)=0.3 v(outp)=0.6 v(outn)=0.6 v(xdut.in_p)=0.68 v(xdut.in_n)=0.68
 
 .control
 set num_threads=1

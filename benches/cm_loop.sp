@@ -12,7 +12,8 @@ xnet inp inn sum_p sum_n outp outn sel2 sel4 sel8 vdd 0 cusp_pga_net
 xcore sum_p sum_n outp outn vocm vcmfb_out vcmfb_in vbn vdd 0 cusp_core
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
-.nodeset v(vbn)=0.3
+* the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping
+.nodeset v(vbn)=0.3 v(outp)=0.6 v(outn)=0.6 v(sum_p)=0.68 v(sum_n)=0.68
 
 * break between the error amplifier and the load gates
 vinj vcmfb_in vcmfb_out dc 0 ac 1

@@ -13,7 +13,8 @@ xnet inp inn sum_p sum_n outp outn sel2 sel4 sel8 vdd 0 cusp_pga_net
 xcore in_p in_n outp outn vocm vcmfb vcmfb vbn vdd 0 cusp_core
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
-.nodeset v(vbn)=0.3
+* the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping
+.nodeset v(vbn)=0.3 v(outp)=0.6 v(outn)=0.6 v(in_p)=0.68 v(in_n)=0.68
 
 * break between the feedback network and the ota inputs
 vinj_p in_p sum_p dc 0 ac 1

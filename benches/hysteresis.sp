@@ -16,7 +16,6 @@ iref_open 0 iref_open 10u
 rref_open iref_open 0 10meg
 xbias_open iref_open vbn_open vdd 0 cusp_bias
 vcm_open cm_open 0 0.7
-vid vid 0 0
 ein_p in_p cm_open vid 0 0.5
 ein_n in_n cm_open vid 0 -0.5
 vhold hold 0 0.6
@@ -24,8 +23,14 @@ xopen in_p in_n open_p open_n vocm vcmfb_open hold vbn_open vdd 0 cusp_core
 cl_open_p open_p 0 2p
 cl_open_n open_n 0 2p
 
+* one sweep of step from 0 to 1200 takes vid from -3 mV up to +3 mV and back in 10 uV steps
+* the down leg then starts from the up leg's last point, which saves it a solve from scratch
+vstep step 0 0
+bvid vid 0 v = 3m - abs(v(step) - 600) * 10u
+
 * some mismatch samples land on vbn near -2e14 V without a starting point
-.nodeset v(xdut.vbn)=0.3 v(vbn_open)=0.3
+* the closed loop's ports start near their levels, which spares most solves gmin stepping
+.nodeset v(xdut.vbn)=0.3 v(vbn_open)=0.3 v(outp)=0.6 v(outn)=0.6 v(xdut.in_p)=0.68 v(xdut.in_n)=0.68
 
 .control
 set num_threads=1
@@ -41,18 +46,32 @@ foreach vicm 0.6 0.8
   alter vcm_open dc = $&core_cm
   alter vhold dc = $&load_gate
 
-  * each sweep starts outside any latched band, so its first point has one solution
-  * steps of 10 uV, a tenth of the hysteresis allowed
-  dc vid -3m 3m 10u
+  * each leg starts outside any latched band, so its first point has one solution
+  dc vstep 0 1200 1
   let vod = v(open_p) - v(open_n)
-  meas dc vid_up when vod=0 rise=1
-  set up_v = "$&vid_up"
-  dc vid 3m -3m -10u
-  let vod = v(open_p) - v(open_n)
-  meas dc vid_down when vod=0 fall=1
-
-  let hysteresis_mv = 1000 * ($up_v - vid_down)
-  echo "hysteresis_mv = $&hysteresis_mv"
+  let input = v(vid)
+  let switches = (vod[0] lt 0) * (vod[600] gt 0) * (vod[1200] lt 0)
+  if switches = 0
+    echo "hysteresis: the open core does not switch each way within +-3 mV at vicm $vicm"
+  else
+    * first zero crossing of each leg, interpolated between the points around it
+    let up = 1
+    while vod[up] le 0
+      let up = up + 1
+    end
+    let down = 601
+    while vod[down] ge 0
+      let down = down + 1
+    end
+    let below = up - 1
+    let vid_up = input[below] - vod[below] * (input[up] - input[below]) / (vod[up] - vod[below])
+    let below = down - 1
+    let vid_down = input[below] - vod[below] * (input[down] - input[below]) / (vod[down] - vod[below])
+    let hysteresis_mv = 1000 * (vid_up - vid_down)
+    echo "vid_up = $&vid_up"
+    echo "vid_down = $&vid_down"
+    echo "hysteresis_mv = $&hysteresis_mv"
+  end
 end
 .endc
 .end

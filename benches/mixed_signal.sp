@@ -8,8 +8,8 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vcm cm 0 0.7
 
 * +-40 mV differential, turned over once in each gain window so the gain is read free of offset
-vsp sp cm pwl(0 20m 17.175u 20m 17.185u -20m 21.775u -20m 21.785u 20m 26.375u 20m 26.385u -20m)
-vsn sn cm pwl(0 -20m 17.175u -20m 17.185u 20m 21.775u 20m 21.785u -20m 26.375u -20m 26.385u 20m)
+vsp sp cm pwl(0 20m 16.675u 20m 16.685u -20m 20.525u -20m 20.535u 20m 24.375u 20m 24.385u -20m)
+vsn sn cm pwl(0 -20m 16.675u -20m 16.685u 20m 20.525u 20m 20.535u -20m 24.375u -20m 24.385u 20m)
 
 * the fixture's static select drive is left open, since the logic drives the select pins
 xdut inp inn outp outn vocm iref vdd 0 pin_sel0 pin_sel1 pin_sel2 cusp_transit
@@ -18,14 +18,16 @@ xbuf1 pin_sel1 logic_sel1 vdd 0 sg13g2_buf_1
 xbuf2 pin_sel2 logic_sel2 vdd 0 sg13g2_buf_1
 
 * logic stimulus, changing on falling clock edges
-* reset released at 1.025 us, then gain codes 00, 10 and 01 each loaded for one cycle
+* reset released at 1.025 us, then gain codes 00, 10 and 01 each loaded for one cycle, 3.85 us apart
+* each window holds valid, 0.5 us of plateau before the input turns over and 1.6 us after it
+* a 0.2 us supply ramp moved the first window's settling by 15 ns at slow_hot, so the 1 us ramp stays
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 1.025u 0 1.026u {vdd})
-vcode1 code1 0 pwl(0 0 19.075u 0 19.076u {vdd} 23.675u {vdd} 23.676u 0)
-vcode0 code0 0 pwl(0 {vdd} 14.475u {vdd} 14.476u 0 23.675u 0 23.676u {vdd})
-vload load 0 pwl(0 0 14.525u 0 14.526u {vdd} 14.575u {vdd} 14.576u 0
-+ 19.125u 0 19.126u {vdd} 19.175u {vdd} 19.176u 0
-+ 23.725u 0 23.726u {vdd} 23.775u {vdd} 23.776u 0)
+vcode1 code1 0 pwl(0 0 18.225u 0 18.226u {vdd} 22.075u {vdd} 22.076u 0)
+vcode0 code0 0 pwl(0 {vdd} 14.375u {vdd} 14.376u 0 22.075u 0 22.076u {vdd})
+vload load 0 pwl(0 0 14.425u 0 14.426u {vdd} 14.475u {vdd} 14.476u 0
++ 18.275u 0 18.276u {vdd} 18.325u {vdd} 18.326u 0
++ 22.125u 0 22.126u {vdd} 22.175u {vdd} 22.176u 0)
 
 * rtl through icarus
 * every bridge delay and edge is set here, since xspice defaults them all to 1 ns
@@ -42,7 +44,8 @@ aout [sel2_d sel1_d sel0_d valid_d error_d] [logic_sel2 logic_sel1 logic_sel0 va
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 1n 28.4u 0 10n
+save inp inn outp outn vdd valid pin_sel0 pin_sel1 pin_sel2
+tran 1n 26u 0 10n
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let supply = v(vdd)

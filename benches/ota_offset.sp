@@ -22,7 +22,8 @@ rf_p in_p outn 80k
 rf_n in_n outp 80k
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
-.nodeset v(vbn)=0.3
+* the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping
+.nodeset v(vbn)=0.3 v(outp)=0.6 v(outn)=0.6 v(in_p)=0.68 v(in_n)=0.68
 
 .control
 set num_threads=1

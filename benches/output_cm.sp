@@ -12,21 +12,26 @@ esn sn cm vd 0 {-vidmax / 2}
 xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
-.nodeset v(xdut.vbn)=0.3
+* the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping
+.nodeset v(xdut.vbn)=0.3 v(outp)=0.6 v(outn)=0.6 v(xdut.in_p)=0.68 v(xdut.in_n)=0.68
 
 .control
 set num_threads=1
+
+* every input common mode in one sweep, so only its first point is solved from scratch
 * vd in units of the input range: -max, 0 and +max
-foreach vicm 0.6 0.7 0.8
-  alter vcm dc = $vicm
-  dc vd -1 1 1
-  let error = 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))
-  let e0 = error[0]
-  let e1 = error[1]
-  let e2 = error[2]
-  echo "error_mv = $&e0"
-  echo "error_mv = $&e1"
-  echo "error_mv = $&e2"
+dc vd -1 1 1 vcm 0.6 0.8 0.1
+let error = 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))
+let count = length(error)
+if count = 9
+  let point = 0
+  while point < 9
+    let value = error[point]
+    echo "error_mv = $&value"
+    let point = point + 1
+  end
+else
+  echo "output_cm: the sweep holds $&count points, expected 9"
 end
 .endc
 .end

@@ -13,7 +13,8 @@ xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 10n 20u
+* steps of 100 ns at most, since the figure is an average over a settled 5 us
+tran 10n 20u 0 100n
 meas tran idd avg i(vdd) from=15u to=20u
 let idd_ua = abs(idd) * 1e6
 echo "idd_ua = $&idd_ua"

@@ -14,7 +14,9 @@ xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 10n 80u 0 20n
+* steps of 100 ns at most, since 20 ns steps gave the same gain to 2 ppm and the same start-up to 3 ns
+save inp inn outp outn vocm
+tran 10n 80u 0 100n
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2

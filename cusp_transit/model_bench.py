@@ -78,7 +78,8 @@ cin_p ac_p in_p 1
 cin_n ac_n in_n 1
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
-.nodeset v(vbn)=0.3
+* the outputs at vocm and the ota inputs near their common mode spare each solve gmin stepping
+.nodeset v(vbn)=0.3 v(outp)=0.6 v(outn)=0.6 v(in_p)=0.68 v(in_n)=0.68
 {select}
 .control
 set num_threads=1
@@ -171,7 +172,8 @@ esn sn cm vd 0 -0.5
 xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
-.nodeset v(xdut.vbn)=0.3
+* the outputs at vocm and the ota inputs near their common mode spare each solve gmin stepping
+.nodeset v(xdut.vbn)=0.3 v(outp)=0.6 v(outn)=0.6 v(xdut.in_p)=0.68 v(xdut.in_n)=0.68
 
 .control
 set num_threads=1

@@ -561,7 +561,9 @@ the reviewer's own.
      - ``make tt`` on a fresh clone printed "there is no file
        build/gds/cusp_core.gds" for every bench and exited 0
      - high
-     - TT_FIX
+     - ``make tt`` builds the GDS and the virtual environment first, runs
+       the benches in one ``signoff sim`` and fails on its exit status or on
+       a row that printed no value
      - .ci/run runs ``make tt`` on its fresh clone before ``make test``
    * - G6
      - after a 300 mV overdrive for 3 us at gain 8 and slow_cold the output

@@ -239,12 +239,13 @@ The Python model of gain error, offset and noise (cusp_transit/model.py) is run 
 
 ```
 make tt      # the whole amplifier at tt and gain 4, every bench, its figures printed
-make test    # unit tests, make gds, then signoff run on each configuration in signoff/
+make test    # unit tests, make gds, the pair comparison, then signoff run on each configuration in signoff/
 ```
 
 | target | what it does |
 |---|---|
 | `make gds` | draws cusp_core into build/gds/cusp_core.gds |
+| `make pair-caps` | extracts the drawn core with `signoff extract` and compares the capacitance of each pair with cusp_transit/pair_caps.py; `make test` runs it |
 | `make layout-png` | writes doc/cusp_core_layout.png from the GDS with layout/png.py |
 | `make logic` | the logic's self-checking testbench and reset test in Icarus, with their counts |
 | `make flow` | the logic through the OpenROAD flow at the slow and fast corners, then its slack and violations |
