@@ -118,8 +118,8 @@ Input resistance per side in kOhm, from the model bench of the last ``signoff ru
 
 The gain error from the source stays within 0.1 % for a source of at most
 0.1 % of the least input resistance, about 10 Ohm per side at gain 8, 18 Ohm at
-gain 4 and 30 Ohm at gain 2. A source of 1 kOhm per side costs -4.5 to -5.5 %
-at gain 4 and -7.8 to -9.4 % at gain 8 (stretch row source_gain_error, table
+gain 4 and 30 Ohm at gain 2. A source of 1 kOhm per side costs -4.6 to -5.6 %
+at gain 4 and -8.0 to -9.6 % at gain 8 (stretch row source_gain_error, table
 below).
 
 Operating conditions
@@ -237,8 +237,8 @@ runs of the testbenches closed_loop, dm_loop, cm_loop, settling and noise at
 tt, with gains 2, 4 and 8 overlaid in each figure. cusp_core is simulated as
 its extracted layout and cusp_bias and cusp_pga_net as schematics, and each
 title names the testbench, the corner and the gains. The PNGs are committed
-and the waveforms are not. The PNGs in place still predate cusp_pga_net and
-show one gain only, and will be redrawn once the core's second cut is drawn.
+and the waveforms are not. The PNGs in place were drawn on the second cut of
+the core and its second drawing.
 
 .. figure:: closed_loop.png
 
@@ -335,108 +335,108 @@ side):
      - input resistance (kOhm)
    * - tt
      - 2
-     - 60.8, 57.7
-     - -0.091, -0.130
-     - 0.00023, 0.00001
-     - 50.3, 50.1
+     - 57.8, 55.7
+     - -0.129, -0.164
+     - 0.00013, 0.00012
+     - 53.9, 53.7
      - 33.14
    * - tt
      - 4
-     - 57.1, 53.5
-     - -0.140, -0.211
-     - 0.00183, 0.00136
-     - 37.9, 37.7
+     - 54.1, 51.7
+     - -0.198, -0.260
+     - 0.00281, 0.00219
+     - 41.2, 41.0
      - 19.88
    * - tt
      - 8
-     - 52.4, 48.6
-     - -0.240, -0.373
-     - 0.00193, 0.00142
-     - 30.1, 30.0
+     - 49.4, 46.8
+     - -0.337, -0.454
+     - 0.00299, 0.00239
+     - 33.5, 33.2
      - 11.05
    * - slow_cold
      - 2
-     - 63.1, 59.6
-     - -0.070, -0.105
-     - 0.00024, 0.00035
-     - 44.5, 44.4
+     - 60.0, 57.7
+     - -0.100, -0.130
+     - 0.00040, 0.00070
+     - 47.3, 47.1
      - 36.09
    * - slow_cold
      - 4
-     - 59.2, 55.2
-     - -0.110, -0.173
-     - 0.00052, 0.00034
-     - 33.2, 33.1
+     - 56.1, 53.5
+     - -0.157, -0.211
+     - 0.00167, 0.00138
+     - 35.9, 35.6
      - 21.65
    * - slow_cold
      - 8
-     - 54.4, 50.2
-     - -0.190, -0.307
-     - 0.00072, 0.00046
-     - 26.1, 25.9
+     - 51.4, 48.6
+     - -0.270, -0.372
+     - 0.00198, 0.00191
+     - 28.7, 28.5
      - 12.03
    * - slow_hot
      - 2
-     - 55.3, 52.9
-     - -0.185, -0.267
-     - 0.01102, 0.03780
-     - 61.2, 61.0
+     - 53.5, 51.7
+     - -0.219, -0.300
+     - 0.00627, 0.03762
+     - 66.1, 65.7
      - 36.92
    * - slow_hot
      - 4
-     - 51.5, 48.8
-     - -0.279, -0.393
-     - 0.01126, 0.02866
-     - 46.4, 46.1
+     - 49.8, 47.7
+     - -0.336, -0.441
+     - 0.00904, 0.02760
+     - 50.9, 50.4
      - 22.15
    * - slow_hot
      - 8
-     - 46.8, 43.8
-     - -0.470, -0.668
-     - 0.01432, 0.03015
-     - 37.2, 36.9
+     - 45.1, 42.8
+     - -0.566, -0.746
+     - 0.01164, 0.02914
+     - 41.7, 41.2
      - 12.31
    * - fast_cold
      - 2
-     - 67.9, 63.5
-     - -0.041, -0.068
-     - 0.00079, 0.00098
-     - 40.9, 40.8
+     - 62.2, 59.9
+     - -0.079, -0.103
+     - 0.00064, 0.00099
+     - 43.6, 43.4
      - 29.63
    * - fast_cold
      - 4
-     - 64.1, 59.1
-     - -0.063, -0.112
-     - 0.00066, 0.00095
-     - 30.6, 30.5
+     - 58.4, 55.8
+     - -0.121, -0.163
+     - 0.00227, 0.00191
+     - 33.1, 32.9
      - 17.78
    * - fast_cold
      - 8
-     - 59.4, 54.1
-     - -0.108, -0.199
-     - 0.00052, 0.00096
-     - 24.1, 24.0
+     - 53.8, 50.9
+     - -0.206, -0.285
+     - 0.00227, 0.00194
+     - 26.7, 26.4
      - 9.88
    * - fast_hot
      - 2
-     - 56.8, 54.4
-     - -0.158, -0.251
-     - 0.01249, 0.05945
-     - 56.9, 56.7
+     - 53.7, 52.0
+     - -0.218, -0.311
+     - 0.00855, 0.05928
+     - 61.7, 61.4
      - 30.30
    * - fast_hot
      - 4
-     - 53.2, 50.4
-     - -0.235, -0.343
-     - 0.01234, 0.04026
-     - 43.3, 43.2
+     - 50.0, 48.2
+     - -0.329, -0.432
+     - 0.00945, 0.03908
+     - 47.7, 47.4
      - 18.18
    * - fast_hot
      - 8
-     - 48.6, 45.6
-     - -0.391, -0.566
-     - 0.01620, 0.04236
-     - 35.0, 34.8
+     - 45.4, 43.4
+     - -0.550, -0.715
+     - 0.01295, 0.04111
+     - 39.3, 39.0
      - 10.10
 
 At 105 C the off switches of the other taps leak into the OTA inputs, which
@@ -478,34 +478,35 @@ the Yield record, whose figures are:
      - 3 sigma offset
      - offset yield, +-9 mV
    * - slow_cold
-     - 0.411 mV
+     - 0.549 mV
      - 0.115 %
      - 100 %
-     - -0.37 %
-     - 1.46 mV
+     - -0.41 %
+     - 1.95 mV
      - 100 %
    * - slow_hot
-     - 0.425 mV
+     - 0.561 mV
      - 0.116 %
      - 100 %
-     - -0.59 %
-     - 1.51 mV
+     - -0.64 %
+     - 1.99 mV
      - 100 %
 
 The yield is estimated at gain 4. The transistors' own 40 samples (extracted
-core, same run) give -0.65 % of worst gain error and a 3 sigma offset of
--1.65 to 1.47 mV at slow_hot (1.65 mV from zero), so the model's 3 sigma offset is about 8 % lower
-and its worst gain error 0.06 points smaller. The ratio sigma is the
+core, same run) give -0.69 % of worst gain error and a 3 sigma offset of
+-2.13 to 1.54 mV at slow_hot (2.13 mV from zero), so the model's 3 sigma
+offset is about 7 % lower and its worst gain error 0.05 points smaller. The ratio sigma is the
 same at every corner because the fixed seeds give every corner the same
 draws.
 
 Area
 ----
 
-The drawn core, cusp_core, is 108.4 um by 183.05 um. Its area from the last
-``signoff run signoff/cusp_core.toml`` is in the figures above. It is drawn by
-layout/core.py and checked by signoff's drc and lvs, and its extraction holds
-1,624 fF of wiring capacitance.
+The drawn core, cusp_core, is 86.6 um by 196.9 um (17,050 um2 from lvs).
+Its area from the last ``signoff run signoff/cusp_core.toml`` is in the
+figures above. It is drawn by layout/core.py and checked by signoff's drc and
+lvs, and its extraction holds 2,081 fF of wiring capacitance. The first
+drawing was 108.4 um by 183.05 um (19,843 um2).
 
 cusp_bias and cusp_pga_net are not drawn, so their layout area is not known.
 The sum of their device areas (W times L of each device, with no spacing,
@@ -523,7 +524,7 @@ Not characterised
 CMRR, linearity beyond the gain slope over the input range, and large-signal
 behaviour outside the input range are not simulated, except for the recovery
 from a 300 mV differential overdrive (row overload_recovery). Supply rejection
-is simulated at 1 MHz only (stretch rows supply_rejection_cm and
+is simulated at 1 MHz only (rows supply_rejection_cm, a stretch row, and
 supply_rejection_dm). Mismatch is run on the rows that name samples only, and
 not combined with the common-mode loop's margin, with start-up or with a
 change of gain. The mixed-signal bench runs the RTL, not the routed netlist,

@@ -533,9 +533,11 @@ the reviewer's own.
      - CI took 163 CPU-minutes (23.6 min on 8 cores), about 85 min on a
        2-core machine before the network and the macro are drawn
      - high
-     - shorter benches (CPU_BENCHES), never by dropping a row, corner, gain
-       or sample
-     - the CPU figure of the fresh-clone CI run in the README
+     - shorter benches (one hysteresis sweep up and down, shorter
+       mixed-signal windows, longer maximum steps and shorter spans, starting
+       points), never by dropping a row, corner, gain or sample
+     - the CPU figure of the fresh-clone CI run in the README: 107.1
+       CPU-minutes (27.0 min on 8 cores)
    * - G2
      - at gain 8 the DC loop gain is 42.9 to 44.5 dB at the hot 1.08 V
        crossings against the 45 dB budget, and the headroom at fs, 1.08 V,

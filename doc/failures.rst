@@ -326,3 +326,16 @@ gain named, at 1 MHz for the supply rejection.
        review
      - at 8/1 um it sat in weak inversion, where vdsat is near its vgs
      - 2/1 um, 106 mV or more
+   * - drawn with fingers of its own choosing (xm6 as 32 of 22.5 um, the
+       sinks as 4 of 20 um, the CMFB diodes 6 um, xm3b 7.2 um, the
+       cross-coupled pair as two of 0.75 um), the extracted core latched at
+       the cold corners (dm_loop read 72 dB at -180 deg at 10 Hz at
+       fast_cold), its CM loop gain fell from 40 to 30 dB and the
+       output-CM rejection to 19.0 dB
+     - lvs merges parallel fingers, so it matched, but the kit's PSP model
+       depends strongly on finger width: simulated as drawn, the sinks
+       carried 83 uA against 50 uA, the CMFB diodes 3.6 and 19.6 uA against
+       10 uA each and xm3a 12.5 uA against 3 uA
+     - every device drawn with the schematic's finger width and count
+       (xm6 and xm8 at ng = 150 of 4.8 um, the width of the loads that
+       mirror them), checked on each extracted instance; 17,050 um2

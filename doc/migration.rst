@@ -549,6 +549,14 @@ the pair) and 99 to 113 deg of differential phase margin. At 1.0 pF (26 by
 deg on the extracted core (dm_loop at the five corners, ``signoff sim`` before
 and ``signoff run`` after the core was drawn), and 1,848 um2 of MIM is saved.
 
+The second cut keeps 1.0 pF but feeds each capacitor back through a
+common-gate buffer, which leaves no right-half-plane zero to null, so the
+19/1 um nulling resistors are gone. The buffer's 1/gm in series with Cc is a
+left-half-plane zero that lifts the loop gain above the crossover, so the
+buffer runs at 5 uA and 16/1 um, where the differential margin stays at 71
+deg or more at every gain on the extracted second drawing (``signoff sim``
+of dm_loop at the five corners).
+
 Changes and reasons
 -------------------
 
