@@ -395,8 +395,10 @@ This change adds the benches that measure them.
      - medium
      - the core's second cut gives n1 and n2 15 uA of load each, which puts
        the unchanged cross-coupled pair below its latch threshold
-     - first_stage_hysteresis at every corner and gain, and its 40-sample
-       row at slow_cold (under 10 nV on the extracted second cut)
+     - first_stage_hysteresis at every corner and gain (under 10 nV on the
+       extracted second cut); 40 samples at slow_cold swept by ``make
+       hysteresis-samples`` (the Hysteresis samples record, every sample
+       under 0.0001 mV), the sampled row listed in signoff/pending
    * - L1
      - matched groups off centroid, 13 of 17 rows without end dummies
      - medium
@@ -619,8 +621,9 @@ widens the second-stage pMOS to 720 um and keeps the cross-coupled pair.
      - high
      - cm1 drawn short and shielded by vdd, the resistors over their n-well
        on vdd, and the rejection judged on the extracted core
-     - the rows supply_rejection_cm and supply_rejection_dm at every corner
-       and gain on the extracted core
+     - the rows supply_rejection_cm (a stretch row, 18.6 to 22.0 dB on the
+       extracted core, listed in signoff/pending with its attempts) and
+       supply_rejection_dm (69.5 dB or more) at every corner and gain
    * - C3
      - the new diode xmda kept 42.7 mV over its vdsat at fast_hot, under the
        headroom row's 50 mV

@@ -339,3 +339,12 @@ gain named, at 1 MHz for the supply rejection.
      - every device drawn with the schematic's finger width and count
        (xm6 and xm8 at ng = 150 of 4.8 um, the width of the loads that
        mirror them), checked on each extracted instance; 17,050 um2
+   * - a one-operating-point latch figure for the 40-sample hysteresis row,
+       the open core's gain at 10 Hz with a loop closed for DC only holding
+       its differential output at zero, stayed positive (8,000 to 40,000)
+       with the cross-coupled pair at 3/1 um, where the sweep read 2.5 to
+       5.7 mV of hysteresis at slow_cold and fast_cold
+     - the equilibrium that the held loop finds is not the latch's middle
+       branch, so its gain does not show the latch
+     - not carried: the 40-sample row at slow_cold stands in signoff/pending
+       until a figure that agrees with the sweep is found
