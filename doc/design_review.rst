@@ -538,8 +538,8 @@ the reviewer's own.
      - shorter benches (one hysteresis sweep up and down, shorter
        mixed-signal windows, longer maximum steps and shorter spans, starting
        points), never by dropping a row, corner, gain or sample
-     - the CPU figure of the fresh-clone CI run in the README: 107.1
-       CPU-minutes (27.0 min on 8 cores)
+     - the CPU figure of the fresh-clone CI run in the README: 105.7
+       CPU-minutes (20.7 min on 8 cores)
    * - G2
      - at gain 8 the DC loop gain is 42.9 to 44.5 dB at the hot 1.08 V
        crossings against the 45 dB budget, and the headroom at fs, 1.08 V,
