@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vcm cm 0 0.7
 vsp sp cm dc 0 ac 0.5
 vsn sn cm dc 0 ac -0.5
-xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 pd cusp_transit
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
 * the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping

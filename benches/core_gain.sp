@@ -3,9 +3,11 @@ open-loop differential dc gain of the core into 2 pF and 100 kohm per side
 
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xbias iref vbn vdd 0 cusp_bias
+.param pd=0
+vpd pd 0 {pd * vdd}
+xbias iref vbn pdb pd vdd 0 cusp_bias
 vocm vocm 0 0.6
-xdut in_p in_n outp outn vocm vcmfb vcmfb vbn vdd 0 cusp_core
+xdut in_p in_n outp outn vocm vcmfb vcmfb vbn pdb vdd 0 cusp_core
 
 * ac drive through large capacitors
 vac_p ac_p 0 dc 0.68 ac 0.5

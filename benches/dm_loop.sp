@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vicm}
 vsp sp cm 0
 vsn sn cm 0
-xbias iref vbn vdd 0 cusp_bias
+xbias iref vbn pdb pd vdd 0 cusp_bias
 xnet inp inn sum_p sum_n outp outn sel2 sel4 sel8 vdd 0 cusp_pga_net
-xcore in_p in_n outp outn vocm vcmfb vcmfb vbn vdd 0 cusp_core
+xcore in_p in_n outp outn vocm vcmfb vcmfb vbn pdb vdd 0 cusp_core
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
 * the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping

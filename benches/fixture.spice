@@ -21,6 +21,11 @@ rsel2 sel2_s sel2 1k
 rsel4 sel4_s sel4 1k
 rsel8 sel8_s sel8 1k
 
+* power-down, from the supply through the logic's drive resistance
+.param pd=0
+epd pd_s 0 vdd 0 {pd}
+rpd pd_s pd 1k
+
 * differential input range, halved at gain 8 so that each output stays within 0.4 to 0.8 V
 .param vidmax={gain > 4 ? 0.05 : 0.1}
 .csparam nominal_gain={gain}

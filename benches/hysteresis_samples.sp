@@ -8,19 +8,19 @@ vdd vdd 0 {vdd}
 vcm cm 0 0.7
 vsp sp cm 0
 vsn sn cm 0
-xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 pd cusp_transit
 
 * open-loop copy of the core with its own bias
 * its inputs and load gates are set from the closed loop's operating point below
 iref_open 0 iref_open 10u
 rref_open iref_open 0 10meg
-xbias_open iref_open vbn_open vdd 0 cusp_bias
+xbias_open iref_open vbn_open pdb_open pd vdd 0 cusp_bias
 vcm_open cm_open 0 0.7
 vid vid 0 0
 ein_p in_p cm_open vid 0 0.5
 ein_n in_n cm_open vid 0 -0.5
 vhold hold 0 0.6
-xopen in_p in_n open_p open_n vocm vcmfb_open hold vbn_open vdd 0 cusp_core
+xopen in_p in_n open_p open_n vocm vcmfb_open hold vbn_open pdb_open vdd 0 cusp_core
 cl_open_p open_p 0 2p
 cl_open_n open_n 0 2p
 

@@ -12,7 +12,7 @@ vsp sp cm pwl(0 20m 16.675u 20m 16.685u -20m 20.525u -20m 20.535u 20m 24.375u 20
 vsn sn cm pwl(0 -20m 16.675u -20m 16.685u 20m 20.525u 20m 20.535u -20m 24.375u -20m 24.385u 20m)
 
 * the fixture's static select drive is left open, since the logic drives the select pins
-xdut inp inn outp outn vocm iref vdd 0 pin_sel0 pin_sel1 pin_sel2 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 pin_sel0 pin_sel1 pin_sel2 pd cusp_transit
 xbuf0 pin_sel0 logic_sel0 vdd 0 sg13g2_buf_1
 xbuf1 pin_sel1 logic_sel1 vdd 0 sg13g2_buf_1
 xbuf2 pin_sel2 logic_sel2 vdd 0 sg13g2_buf_1

@@ -9,7 +9,7 @@ vcm cm 0 0.8
 vd vd 0 0
 esp sp cm vd 0 0.5
 esn sn cm vd 0 -0.5
-xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 pd cusp_transit
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
 * the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping

@@ -5,8 +5,8 @@ input-referred offset of the ota alone, in a loop of ideal resistors
 .include $ROOT/circuits/core.spice
 
 vdd vdd 0 {vdd}
-xbias iref vbn vdd 0 cusp_bias
-xdut in_p in_n outp outn vocm vcmfb vcmfb vbn vdd 0 cusp_core
+xbias iref vbn pdb pd vdd 0 cusp_bias
+xdut in_p in_n outp outn vocm vcmfb vcmfb vbn pdb vdd 0 cusp_core
 
 * differential drive at 0.7 V common mode
 vcm cm 0 0.7

@@ -13,7 +13,7 @@ vcm cm 0 {vicm}
 .param vover=0.3
 vsp sp cm pwl(0 {vid / 2} 1u {vid / 2} 1.01u {vover / 2} 4u {vover / 2} 4.01u {vid / 2})
 vsn sn cm pwl(0 {-vid / 2} 1u {-vid / 2} 1.01u {-vover / 2} 4u {-vover / 2} 4.01u {-vid / 2})
-xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 pd cusp_transit
 
 * some mismatch samples land on vbn near -2e14 V without a starting point, and the operating
 * point at slow_cold and gain 8 failed from zero until the outputs were given theirs

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vcm cm 0 0.7
 vsp sp cm pwl(0 {-0.1 / gain} 0.2u {-0.1 / gain} 0.21u {0.1 / gain})
 vsn sn cm pwl(0 {0.1 / gain} 0.2u {0.1 / gain} 0.21u {-0.1 / gain})
-xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 pd cusp_transit
 
 .options method=gear reltol=1e-5
 .control

@@ -16,7 +16,7 @@ esn source_n cm vd 0 {gain == 8 ? -0.025 : -0.05}
 * 900 ohm in series with the fixture's 100 ohm
 rsource_p source_p sp 900
 rsource_n source_n sn 900
-xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 pd cusp_transit
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
 * the outputs at vocm and the ota inputs near their common mode spare the first point gmin and source stepping

@@ -8,7 +8,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vcm cm 0 0.7
 vsp sp cm 0
 vsn sn cm 0
-xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 pd cusp_transit
 
 .options method=gear reltol=1e-4
 .control

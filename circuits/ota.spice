@@ -1,4 +1,4 @@
-.subckt cusp_ota in_p in_n outp outn vcmfb vbn vdd vss
+.subckt cusp_ota in_p in_n outp outn vcmfb vbn pdb vdd vss
 * input pair, 10 uA each
 xm1 n1 in_p tail vss sg13_lv_nmos w=80u l=4u ng=16
 xm2 n2 in_n tail vss sg13_lv_nmos w=80u l=4u ng=16
@@ -51,6 +51,14 @@ xmg1 n1 vcg x1 vss sg13_lv_nmos w=16u l=1u ng=4
 xmg2 n2 vcg x2 vss sg13_lv_nmos w=16u l=1u ng=4
 xms1 x1 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2
 xms2 x2 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2
+
+* power-down pull-ups, on while pdb is low
+* n1 and n2 at vdd hold the second-stage pmos off; 0.15/0.13 um leaks about 1 nA off at
+* fast_hot and adds about 0.2 fF, under 2 % of cc
+xmpu1 n1 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xmpu2 n2 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+* pb at vdd turns xmbp and xmbq off, so vcg falls through its diodes and the buffers stop
+xmpu3 pb pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * miller compensation through the buffers, 1 pF
 * each capacitor ends on a low-impedance node held from vss, so supply ripple on n1 and n2

@@ -47,8 +47,8 @@ vsel8 sel8 0 {sel8}
 
 OTA = """
 vdd vdd 0 {{vdd}}
-xbias iref vbn vdd 0 cusp_bias
-xcore in_p in_n outp outn vocm vcmfb vcmfb vbn vdd 0 cusp_core
+xbias iref vbn pdb 0 vdd 0 cusp_bias
+xcore in_p in_n outp outn vocm vcmfb vcmfb vbn pdb vdd 0 cusp_core
 xnet inp inn sum_p sum_n outp outn sel2 sel4 sel8 vdd 0 cusp_pga_net
 
 * reference, sense source and load of the fixture
@@ -169,7 +169,7 @@ vcm cm 0 {cm}
 vd vd 0 0
 esp sp cm vd 0 0.5
 esn sn cm vd 0 -0.5
-xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 cusp_transit
+xdut inp inn outp outn vocm iref vdd 0 sel2 sel4 sel8 0 cusp_transit
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
 * the outputs at vocm and the ota inputs near their common mode spare each solve gmin stepping

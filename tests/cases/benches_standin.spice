@@ -1,7 +1,7 @@
 * ideal stand-in for the bench tests, never part of the ip:
 * gain 1.025 times the selected gain (4.1 at gain 4), one pole at 1.5 mhz, 2 mv offset,
 * +7 mv output common mode, 100 ua from vdd, 10 kohm of thermal noise in series with inp
-.subckt cusp_transit inp inn outp outn vocm iref vdd vss sel2 sel4 sel8
+.subckt cusp_transit inp inn outp outn vocm iref vdd vss sel2 sel4 sel8 pd
 rn inp a 10k
 rleak a vss 1g
 vos b inn dc 2m

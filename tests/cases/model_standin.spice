@@ -4,7 +4,7 @@
 * feedback strings of 2.22 kohm units tapped at 5, 9 and 15, the units after the gain-4 tap
 * 1 % high on the p side and 1 % low on the n side (rin 20 kohm, rf 80.8 and 79.2 kohm at gain 4),
 * ideal 1 kohm kelvin switches
-.subckt cusp_core in_p in_n outp outn vocm vcmfb_out vcmfb_in vbn vdd vss
+.subckt cusp_core in_p in_n outp outn vocm vcmfb_out vcmfb_in vbn pdb vdd vss
 rn in_p a 10k
 vos b in_n dc 1m
 ecm cm vss vocm vss 1
@@ -14,7 +14,7 @@ rop dp outp 40k
 ron dn outn 40k
 rcmfb vcmfb_out vss 1meg
 .ends cusp_core
-.subckt cusp_bias iref vbn vdd vss
+.subckt cusp_bias iref vbn pdb pd vdd vss
 rb iref vss 30k
 rbn vbn vss 1meg
 .ends cusp_bias
