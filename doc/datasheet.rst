@@ -39,7 +39,8 @@ Ports
      - output common-mode reference
    * - iref
      - input
-     - bias current into the pin, sunk by the bias diode
+     - bias current into the pin, sunk by the bias diode, and in power-down
+       by a shunt to vss
    * - vdd, vss
      - supply
      - core supply and ground
@@ -47,6 +48,9 @@ Ports
      - input
      - select lines of gains 2, 4 and 8, driven by sel[0], sel[1] and
        sel[2] of cusp_gain_ctrl
+   * - pd
+     - input
+     - power-down, high at vdd, driven by pd of cusp_gain_ctrl
 
 Gains
 -----

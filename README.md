@@ -6,6 +6,8 @@ The amplifier is an inverting resistive-feedback stage around a fully differenti
 
 The gain is set by where each OTA input taps a fixed string of 45 identical rppd units, which runs from the input pin of its side to the opposite output. The tap's transmission gate carries only the OTA's gate current (a Kelvin switch), so its resistance does not enter the gain, which is the ratio of whole units after the tap to those before it. Each gain switches in its own Cf, and gain 2 also switches a series R and C between the OTA inputs that holds its loop crossover near gain 4's. The CMFB, the OTA and the bias are shared by the three gains. The gain-select logic cusp_gain_ctrl drives the select lines.
 
+Between measurements the amplifier is switched off by the pin pd. In power-down the bias shunts the reference current to vss and clamps vbn, so every current source is off, and pull-ups hold the first-stage outputs at vdd, so the second stage is off too. The outputs then rest near the opposite input pin through the string. The logic raises pd in reset and while its input enable is low, and holds valid low until the amplifier has woken up.
+
 ```
         +------------------- 45 units, tapped at 5, 9, 15 --------------------+
         |                                                                      |
@@ -18,11 +20,13 @@ The gain is set by where each OTA input taps a fixed string of 45 identical rppd
  inn ---+--5--+--4--+--6--+------------ 30 units ----------------------------- +--- outp
         |                                                                      |
         +----------------------------------------------------------------------+
-                  cusp_pga_net                  vbn    vocm    vcmfb_out, vcmfb_in
-                       ^ sel2 sel4 sel8          |             joined in cusp_transit.spice
+                  cusp_pga_net             vbn, pdb    vocm    vcmfb_out, vcmfb_in
+                       ^ sel2 sel4 sel8          |                joined in cusp_transit.spice
                        |                     cusp_bias <-- iref (10 uA)
- clk, rst_n,  --> cusp_gain_ctrl --> sel[0] sel[1] sel[2] --> valid, code_error
- gain_code, gain_load
+                       |                         ^ pd
+ clk, rst_n,  --> cusp_gain_ctrl --> sel[0] sel[1] sel[2], pd --> valid, code_error
+ gain_code,
+ gain_load, enable
 ```
 
 v(outp) - v(outn) = G (v(inp) - v(inn)), pin to pin, with G the selected gain. The source impedance of the sense network does not enter the gain, but it is loaded by the input resistance of the selected tap.
@@ -37,8 +41,9 @@ v(outp) - v(outn) = G (v(inp) - v(inn)), pin to pin, with G the selected gain. T
 | iref | input | 10 uA bias current into the pin |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | sel2, sel4, sel8 | input | select lines of gains 2, 4 and 8, high at vdd; one high at a time, two for one clock cycle during a change |
+| pd | input | power-down, high at vdd; the iref pin still sinks the reference current in power-down |
 
-The subcircuit cusp_transit takes its pins in the order inp inn outp outn vocm iref vdd vss sel2 sel4 sel8.
+The subcircuit cusp_transit takes its pins in the order inp inn outp outn vocm iref vdd vss sel2 sel4 sel8 pd.
 
 cusp_gain_ctrl, the gain-select logic, is synthesisable SystemVerilog on the 1.2 V core supply (logic/cusp_gain_ctrl.sv), and its reference page is cusp_gain_ctrl (see Documents).
 
@@ -51,6 +56,8 @@ cusp_gain_ctrl, the gain-select logic, is synthesisable SystemVerilog on the 1.2
 | sel | output | 3 | sel[0] to sel2 (gain 2), sel[1] to sel4 (gain 4), sel[2] to sel8 (gain 8) |
 | valid | output | 1 | low for 256 cycles after reset (12.8 us) and 32 cycles after each change of gain (1.6 us) |
 | code_error | output | 1 | set by a load of the reserved code, which leaves the gain as it is; cleared by the next load of a valid code |
+| enable | input | 1 | from the chip's power controller, high to run the amplifier; passes a two-flop synchroniser |
+| pd | output | 1 | to the pd pin, registered; high during reset and while the synchronised enable is low, and valid stays low for 256 cycles after it falls |
 
 ## Gains
 
@@ -66,8 +73,8 @@ Every ratio is a ratio of whole units of one drawn resistor, so heads and contac
 
 | block | file | contents |
 |---|---|---|
-| cusp_bias | circuits/bias.spice | nMOS diode for the bench current, with an RC filter on vbn |
-| cusp_ota | circuits/ota.spice | nMOS input pair and tail, split pMOS loads with a cross-coupled pair, pMOS second stage with nMOS sinks, Cc per side fed back through a common-gate nMOS buffer |
+| cusp_bias | circuits/bias.spice | nMOS diode for the bench current, with an RC filter on vbn; the iref shunt, the vbn clamp and the inverter that makes pdb for power-down |
+| cusp_ota | circuits/ota.spice | nMOS input pair and tail, split pMOS loads with a cross-coupled pair, pMOS second stage with nMOS sinks, Cc per side fed back through a common-gate nMOS buffer, pMOS pull-ups on the first-stage outputs and the buffer bias for power-down |
 | cusp_cmfb | circuits/cmfb.spice | rhigh sense resistors bypassed by cap_cmim, nMOS error pair with diode loads |
 | cusp_pga_net | circuits/pga_net.spice | two strings of 45 rppd units (2/16.825 um, 2.22 kOhm), transmission-gate switches of 28/0.3 um per device at each tap, Cf of 1.01, 0.60 and 0.29 pF per gain with its switch and a tie to its output when off, gain 2's 20 kOhm and 1.2 pF shaping network switched on both sides and tied across by a transmission gate when off, the select inverters, end dummies |
 | cusp_core | circuits/core.spice, layout/core.py | cusp_ota and cusp_cmfb, with the CMFB output and the load gates on separate pins; the drawn block |
