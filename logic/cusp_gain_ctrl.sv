@@ -5,9 +5,11 @@ module cusp_gain_ctrl (
     input  logic       rst_n,
     input  logic [1:0] gain_code,
     input  logic       gain_load,
+    input  logic       enable,
     output logic [2:0] sel,
     output logic       valid,
-    output logic       code_error
+    output logic       code_error,
+    output logic       pd
 );
 
     localparam logic [2:0] RESET_GAIN = 3'b010;
@@ -18,6 +20,8 @@ module cusp_gain_ctrl (
 
     logic [1:0] reset_sync;
     logic       reset_n;
+    logic [1:0] enable_sync;
+    logic       enabled;
     logic [2:0] gain;
     logic [2:0] requested;
     logic [7:0] wait_count;
@@ -32,6 +36,24 @@ module cusp_gain_ctrl (
             reset_sync <= {reset_sync[0], 1'b1};
 
     assign reset_n = reset_sync[1];
+
+    // enable synchroniser
+    // Cleared by rst_n itself rather than by reset_n, so that a tied-high
+    // enable is through it by the time the logic leaves reset.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            enable_sync <= 2'b00;
+        else
+            enable_sync <= {enable_sync[0], enable};
+
+    assign enabled = enable_sync[1];
+
+    // power-down
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            pd <= 1'b1;
+        else
+            pd <= !enabled;
 
     // code decode
     always_comb
@@ -66,9 +88,14 @@ module cusp_gain_ctrl (
             code_error <= reserved;
 
     // settling wait
-    // A change inside the start-up wait keeps the longer of the two waits.
+    // The start-up wait is reloaded while pd is high and at the edge that
+    // raises it, so valid falls with pd and counts from the edge where pd
+    // falls. A change inside the start-up wait keeps the longer of the two.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
+            wait_count <= STARTUP_WAIT;
+            valid <= 1'b0;
+        end else if (pd || !enabled) begin
             wait_count <= STARTUP_WAIT;
             valid <= 1'b0;
         end else if (change) begin

@@ -30,6 +30,16 @@ def test_reset_count_known():
     assert bench.read_counts(case("logic_reset_unknown.log"), ("unknown_outputs",)) == {"unknown_outputs": 5}
 
 
+def test_reset_pd_count_known():
+    counts = bench.read_counts(case("logic_reset_pd_low.log"), ("unknown_outputs", "pd_not_high"))
+    assert counts == {"unknown_outputs": 0, "pd_not_high": 2}
+
+
+def test_reset_pd_count_missing_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_counts(case("logic_reset_unknown.log"), ("unknown_outputs", "pd_not_high"))
+
+
 @pytest.mark.parametrize("name", ["logic_no_checks.log", "logic_garbled.log", "logic_twice.log"])
 def test_bad_counts_fail(name):
     with pytest.raises(bench.BenchError):
@@ -57,7 +67,9 @@ def test_command_prints_every_count(tmp_path):
     result = run_copy(tmp_path)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["failures", "checks", "unknown_outputs"]
+    assert names == ["failures", "checks", "unknown_outputs", "pd_not_high"]
+    counts = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert counts["failures"] == "0" and counts["unknown_outputs"] == "0" and counts["pd_not_high"] == "0"
 
 
 def test_compile_error_fails(tmp_path):
@@ -71,3 +83,18 @@ def test_missing_count_fails(tmp_path):
                                  '$display("unknown_outputs = %0d", unknown_outputs);', ""))
     assert result.returncode != 0
     assert "unknown_outputs =" not in result.stdout
+
+
+def test_pd_low_in_reset_counted(tmp_path):
+    result = run_copy(tmp_path, ("logic/cusp_gain_ctrl.sv", "            pd <= 1'b1;", "            pd <= 1'b0;  // deliberate test bug: pd cleared in reset"))
+    assert result.returncode == 0, result.stderr
+    counts = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(counts["pd_not_high"]) > 0
+    assert int(counts["failures"]) > 0
+
+
+def test_missing_pd_count_fails(tmp_path):
+    result = run_copy(tmp_path, ("logic/tb/cusp_gain_ctrl_reset_tb.sv",
+                                 '$display("pd_not_high = %0d", pd_not_high);', ""))
+    assert result.returncode != 0
+    assert "pd_not_high =" not in result.stdout

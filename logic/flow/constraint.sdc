@@ -16,3 +16,8 @@ set_load 0.05 [all_outputs]
 # rst_n reaches only the synchroniser's asynchronous clears, and the two flops
 # take its release at any time
 set_false_path -from [get_ports rst_n]
+
+# enable comes from the power controller's domain. Its input delay is kept so
+# that the route to the first synchroniser flop stays bounded, and its hold
+# check is dropped, because the synchroniser takes a change at any time.
+set_false_path -hold -from [get_ports enable]

@@ -9,7 +9,7 @@ RTL = ROOT / "logic" / "cusp_gain_ctrl.sv"
 TB = ROOT / "logic" / "tb"
 BENCHES = {
     "bench": (TB / "cusp_gain_ctrl_tb.sv", ("failures", "checks")),
-    "reset": (TB / "cusp_gain_ctrl_reset_tb.sv", ("unknown_outputs",)),
+    "reset": (TB / "cusp_gain_ctrl_reset_tb.sv", ("unknown_outputs", "pd_not_high")),
 }
 
 
@@ -56,7 +56,7 @@ def main():
                 print(line, file=sys.stderr)
         counts.update(read_counts(text, figures))
 
-    for name in ("failures", "checks", "unknown_outputs"):
+    for name in ("failures", "checks", "unknown_outputs", "pd_not_high"):
         print(f"{name} = {counts[name]}")
 
 
