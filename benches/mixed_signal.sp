@@ -1,4 +1,4 @@
-whole amplifier with its gain-select logic, gains 2, 8 and 4 loaded in turn after reset
+whole amplifier with its gain-select logic, power-down out of reset, then gains 2, 8 and 4 loaded in turn
 .param gain=4
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/core.spice
@@ -8,34 +8,37 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vcm cm 0 0.7
 
 * +-40 mV differential, turned over once in each gain window so the gain is read free of offset
-vsp sp cm pwl(0 20m 16.675u 20m 16.685u -20m 20.525u -20m 20.535u 20m 24.375u 20m 24.385u -20m)
-vsn sn cm pwl(0 -20m 16.675u -20m 16.685u 20m 20.525u 20m 20.535u -20m 24.375u -20m 24.385u 20m)
+vsp sp cm pwl(0 20m 17.725u 20m 17.735u -20m 21.575u -20m 21.585u 20m 25.425u 20m 25.435u -20m)
+vsn sn cm pwl(0 -20m 17.725u -20m 17.735u 20m 21.575u 20m 21.585u -20m 25.425u -20m 25.435u 20m)
 
-* the fixture's static select drive is left open, since the logic drives the select pins
-xdut inp inn outp outn vocm iref vdd 0 pin_sel0 pin_sel1 pin_sel2 pd cusp_transit
+* the fixture's static select and power-down drive is left open, since the logic drives those pins
+xdut inp inn outp outn vocm iref vdd 0 pin_sel0 pin_sel1 pin_sel2 pin_pd cusp_transit
 xbuf0 pin_sel0 logic_sel0 vdd 0 sg13g2_buf_1
 xbuf1 pin_sel1 logic_sel1 vdd 0 sg13g2_buf_1
 xbuf2 pin_sel2 logic_sel2 vdd 0 sg13g2_buf_1
+xbufpd pin_pd logic_pd vdd 0 sg13g2_buf_1
 
 * logic stimulus, changing on falling clock edges
-* reset released at 1.025 us, then gain codes 00, 10 and 01 each loaded for one cycle, 3.85 us apart
+* reset released at 1.025 us and enable raised at 2.025 us, so the power-down shares the start-up wait
+* gain codes 00, 10 and 01 then each loaded for one cycle, 3.85 us apart
 * each window holds valid, 0.5 us of plateau before the input turns over and 1.6 us after it
 * a 0.2 us supply ramp moved the first window's settling by 15 ns at slow_hot, so the 1 us ramp stays
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 1.025u 0 1.026u {vdd})
-vcode1 code1 0 pwl(0 0 18.225u 0 18.226u {vdd} 22.075u {vdd} 22.076u 0)
-vcode0 code0 0 pwl(0 {vdd} 14.375u {vdd} 14.376u 0 22.075u 0 22.076u {vdd})
-vload load 0 pwl(0 0 14.425u 0 14.426u {vdd} 14.475u {vdd} 14.476u 0
-+ 18.275u 0 18.276u {vdd} 18.325u {vdd} 18.326u 0
-+ 22.125u 0 22.126u {vdd} 22.175u {vdd} 22.176u 0)
+venable enable 0 pwl(0 0 2.025u 0 2.026u {vdd})
+vcode1 code1 0 pwl(0 0 19.275u 0 19.276u {vdd} 23.125u {vdd} 23.126u 0)
+vcode0 code0 0 pwl(0 {vdd} 15.425u {vdd} 15.426u 0 23.125u 0 23.126u {vdd})
+vload load 0 pwl(0 0 15.475u 0 15.476u {vdd} 15.525u {vdd} 15.526u 0
++ 19.325u 0 19.326u {vdd} 19.375u {vdd} 19.376u 0
++ 23.175u 0 23.176u {vdd} 23.225u {vdd} 23.226u 0)
 
 * rtl through icarus
 * every bridge delay and edge is set here, since xspice defaults them all to 1 ns
-ain [clk rst_n code1 code0 load] [clk_d rst_n_d code1_d code0_d load_d] logic_in
+ain [clk rst_n code1 code0 load enable] [clk_d rst_n_d code1_d code0_d load_d enable_d] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-alogic [clk_d rst_n_d code1_d code0_d load_d] [sel2_d sel1_d sel0_d valid_d error_d] gain_ctrl
+alogic [clk_d rst_n_d code1_d code0_d load_d enable_d] [sel2_d sel1_d sel0_d valid_d error_d pd_d] gain_ctrl
 .model gain_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cusp_gain_ctrl.vvp"] delay=0.2n
-aout [sel2_d sel1_d sel0_d valid_d error_d] [logic_sel2 logic_sel1 logic_sel0 valid code_error] logic_out
+aout [sel2_d sel1_d sel0_d valid_d error_d pd_d] [logic_sel2 logic_sel1 logic_sel0 valid code_error logic_pd] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=0.2n t_fall=0.2n
 
 * some mismatch samples land on vbn near -2e14 V without a starting point
@@ -44,8 +47,8 @@ aout [sel2_d sel1_d sel0_d valid_d error_d] [logic_sel2 logic_sel1 logic_sel0 va
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save inp inn outp outn vdd valid pin_sel0 pin_sel1 pin_sel2
-tran 1n 26u 0 10n
+save inp inn outp outn vdd valid pin_sel0 pin_sel1 pin_sel2 pin_pd enable
+tran 1n 27.05u 0 10n
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let supply = v(vdd)
@@ -53,8 +56,10 @@ let valid_line = v(valid)
 let sel0 = v(pin_sel0)
 let sel1 = v(pin_sel1)
 let sel2 = v(pin_sel2)
+let pd_line = v(pin_pd)
+let enable_line = v(enable)
 set wr_singlescale
 set wr_vecnames
-wrdata mixed.dat vid vod supply valid_line sel0 sel1 sel2
+wrdata mixed.dat vid vod supply valid_line sel0 sel1 sel2 pd_line enable_line
 .endc
 .end

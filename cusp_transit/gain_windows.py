@@ -11,6 +11,7 @@ from cusp_transit.wave import (MeasureError, column, entry_time, read_wrdata, re
 SELECT_LINES = {2: "sel0", 4: "sel1", 8: "sel2"}
 MIN_INPUT_STEP = 1e-3
 MIN_OUTPUT_STEP = 1e-4
+RAMPED_FRACTION = 0.99
 
 
 @dataclass
@@ -131,6 +132,79 @@ def measure(table, gains, tol, average, guard):
     return results
 
 
+@dataclass
+class PowerDown:
+    held_fraction: float
+    pd_fall: float
+    settled: float
+    valid: float
+
+    @property
+    def settle_us(self):
+        return 1e6 * (self.settled - self.pd_fall)
+
+    @property
+    def margin_us(self):
+        return 1e6 * (self.valid - self.settled)
+
+
+def power_down(table, changes, tol, average, guard):
+    """The pd pin while enable is low after the supply ramp, and the output's wake-up.
+
+    pd is read as a fraction of the supply. The output's final level is the one that
+    the first window takes as its level before the first change of gain.
+    """
+    time = time_axis(table)
+    supply = column(table, "supply")
+    threshold = supply / 2
+    pd = column(table, "pd_line")
+    rise_after_reset, pairs = valid_edges(time, column(table, "valid_line"), threshold, changes)
+    if not pairs:
+        raise MeasureError("no change of gain, so the output's final level after wake-up is undefined")
+
+    # enable low after the ramp
+    ramped_at = np.flatnonzero(supply >= RAMPED_FRACTION * supply.max())[0]
+    ramped = float(time[ramped_at])
+    enable_edges = crossings(time, column(table, "enable_line"), threshold)
+    if [direction for _, direction in enable_edges] != [1]:
+        shown = " ".join("rise" if direction > 0 else "fall" for _, direction in enable_edges) or "no edge"
+        raise MeasureError(f"enable shows {shown}; expected one rise")
+    enable_rise = enable_edges[0][0]
+    if enable_rise <= ramped:
+        raise MeasureError(f"enable rises at {enable_rise:g} s, before the supply has ramped at {ramped:g} s")
+    span_time, span_pd = window(time, pd, ramped, enable_rise)
+    span_supply = window(time, supply, ramped, enable_rise)[1]
+    held_fraction = float(np.min(span_pd / span_supply))
+
+    # pd falls once, after enable rises
+    pd_edges = [(moment, direction) for moment, direction in crossings(time[ramped_at:], pd[ramped_at:],
+                                                                       threshold[ramped_at:])]
+    if [direction for _, direction in pd_edges] != [-1]:
+        shown = " ".join("rise" if direction > 0 else "fall" for _, direction in pd_edges) or "no edge"
+        raise MeasureError(f"pd shows {shown} after the supply ramp; expected one fall")
+    pd_fall = pd_edges[0][0]
+    if pd_fall < enable_rise:
+        raise MeasureError(f"pd falls at {pd_fall:g} s, before enable rises at {enable_rise:g} s")
+    if rise_after_reset < pd_fall:
+        raise MeasureError(f"valid rises at {rise_after_reset:g} s, before pd falls at {pd_fall:g} s")
+
+    # wake-up to within tol of the final level
+    held = average + guard
+    change = pairs[0][0]
+    if change - held < pd_fall:
+        raise MeasureError(f"the first change at {change:g} s leaves no level after pd falls at {pd_fall:g} s")
+    vod = column(table, "vod")
+    final = mean(time, vod, change - held, change - guard)
+    if abs(final) < MIN_OUTPUT_STEP:
+        raise MeasureError(f"the output settles at {final:.3g} V after wake-up, too little to define settling")
+    span_time, span_values = window(time, vod, pd_fall, change - held)
+    settled = entry_time(span_time, span_values, final, tol * abs(final))
+    if settled is None:
+        raise MeasureError(f"after wake-up the output is not within {tol:g} of {final:.4g} V by "
+                           f"{change - held:g} s, where its level is taken")
+    return PowerDown(held_fraction, pd_fall, settled, rise_after_reset)
+
+
 def gain_setting(text):
     try:
         gain = int(text)
@@ -161,11 +235,15 @@ def parser():
 def main(argv=None):
     options = parser().parse_args(argv)
     try:
-        windows = measure(read_wrdata(resolve(options.file)), options.gains, options.tol,
-                          options.average, options.guard)
+        table = read_wrdata(resolve(options.file))
+        windows = measure(table, options.gains, options.tol, options.average, options.guard)
+        down = power_down(table, len(options.gains), options.tol, options.average, options.guard)
     except MeasureError as error:
         print(f"gain_windows: {error}", file=sys.stderr)
         return 1
+    print(f"pd_held_frac = {down.held_fraction:.6g}")
+    print(f"wake_settle_us = {down.settle_us:.6g}")
+    print(f"wake_margin_us = {down.margin_us:.6g}")
     for result in windows:
         print(f"gain_{result.nominal} = {result.gain:.6g}")
         print(f"gain_error_pct = {result.error_pct:.6g}")

@@ -15,6 +15,10 @@ CASES = ROOT / "tests" / "cases"
 # a record built like the mixed-signal bench's, with known gains and settling
 SUPPLY = 1.2
 RESET_VALID = 3e-6
+ENABLE_RISE = 1.5e-6
+PD_FALL = 1.65e-6
+PD_LEVEL = -0.04
+TAU_WAKE = 0.1e-6
 CHANGES = (4e-6, 8.6e-6, 13.2e-6)
 VALID_LOW = 1.6e-6
 TURN_AFTER = 2.6e-6
@@ -29,7 +33,7 @@ ORDER = (2, 8, 4)
 
 
 def grid():
-    marks = [0.0, 1e-6, STOP, RESET_VALID, *CHANGES, *(change + VALID_LOW for change in CHANGES),
+    marks = [0.0, 1e-6, STOP, RESET_VALID, ENABLE_RISE, PD_FALL, *CHANGES, *(change + VALID_LOW for change in CHANGES),
              *(change + TURN_AFTER for change in CHANGES)]
     time = np.union1d(np.arange(0.0, STOP, 20e-9), marks)
     time = np.union1d(time, [mark + EDGE for mark in marks if mark + EDGE < STOP])
@@ -41,7 +45,8 @@ def settle_towards(time, start, before, after, tau):
     return np.where(time < start, before, after + (before - after) * np.exp(-elapsed / tau))
 
 
-def record(order=ORDER, actual=ACTUAL, glitches=(), select=None, valid_edges=None, turns=None):
+def record(order=ORDER, actual=ACTUAL, glitches=(), select=None, valid_edges=None, turns=None,
+           tau_wake=TAU_WAKE, pd_dips=(), pd_fall=PD_FALL, enable_rise=ENABLE_RISE):
     time = grid()
     supply = np.clip(time / 1e-6, 0.0, 1.0) * SUPPLY
 
@@ -57,7 +62,7 @@ def record(order=ORDER, actual=ACTUAL, glitches=(), select=None, valid_edges=Non
     for change, setting in zip(CHANGES, order):
         gain = np.where(time >= change, actual[setting], gain)
     level = actual[4] * INPUT
-    vod = np.full_like(time, level)
+    vod = settle_towards(time, PD_FALL, PD_LEVEL, level, tau_wake)
     events = sorted([(change, "change", setting) for change, setting in zip(CHANGES, order)]
                     + [(turn, "turn", None) for turn in turns])
     polarity = 1.0
@@ -87,7 +92,14 @@ def record(order=ORDER, actual=ACTUAL, glitches=(), select=None, valid_edges=Non
     for start, setting in settings:
         for gain_value, name in gain_windows.SELECT_LINES.items():
             lines[name] = np.where(time >= start, supply if setting == gain_value else 0.0, lines[name])
-    return {"time": time, "vid": vid, "vod": vod, "supply": supply, "valid_line": valid, **lines}
+
+    # power-down until enable rises, pd through its buffer
+    enable = np.where(time < enable_rise, 0.0, supply)
+    pd = np.where(time < pd_fall, supply, 0.0)
+    for start, depth in pd_dips:
+        pd = pd * (1 - depth * np.exp(-((time - start) / 20e-9) ** 2))
+    return {"time": time, "vid": vid, "vod": vod, "supply": supply, "valid_line": valid, **lines,
+            "pd_line": pd, "enable_line": enable}
 
 
 def write(path, columns):
@@ -119,6 +131,18 @@ def measured(columns, tol=1e-3, order=ORDER):
     return gain_windows.measure(table, list(order), tol, 0.4e-6, 0.1e-6)
 
 
+def powered_down(columns, tol=1e-3):
+    table = {name: np.asarray(values) for name, values in columns.items()}
+    table["_path"] = "record"
+    return gain_windows.power_down(table, len(ORDER), tol, 0.4e-6, 0.1e-6)
+
+
+def wake_settle(tau, tol=1e-3):
+    final = ACTUAL[4] * INPUT + OFFSET
+    start = PD_LEVEL + OFFSET
+    return tau * math.log(abs(final - start) / (tol * abs(final)))
+
+
 # known answers
 
 def test_known_record(tmp_path):
@@ -131,6 +155,64 @@ def test_known_record(tmp_path):
     settle = 1e6 * TAU_CHANGE * math.log(1e3)
     assert printed["settle_us"] == pytest.approx([settle] * 3, abs=2e-3)
     assert printed["settle_margin_us"] == pytest.approx([1e6 * VALID_LOW - settle] * 3, abs=2e-3)
+
+    wake = 1e6 * wake_settle(TAU_WAKE)
+    assert printed["pd_held_frac"] == pytest.approx([1.0], abs=1e-6)
+    assert printed["wake_settle_us"] == pytest.approx([wake], abs=2e-3)
+    assert printed["wake_margin_us"] == pytest.approx([1e6 * (RESET_VALID - PD_FALL) - wake], abs=2e-3)
+
+
+# power-down and wake-up
+
+@pytest.mark.parametrize("depths", [(0.2, 0.05), (0.05, 0.2)])
+def test_deepest_pd_dip_counts(depths):
+    down = powered_down(record(pd_dips=[(1.2e-6, depths[0]), (1.4e-6, depths[1])]))
+    assert down.held_fraction == pytest.approx(0.8, abs=1e-3)
+
+
+def test_pd_dip_before_the_ramp_is_ignored():
+    assert powered_down(record(pd_dips=[(0.5e-6, 0.5)])).held_fraction == pytest.approx(1.0, abs=1e-6)
+
+
+def test_slow_wake_reads_negative_margin():
+    # the tail left at the first change moves the final level by about 20 uV, and so the entry
+    down = powered_down(record(tau_wake=0.2e-6))
+    assert down.settle_us == pytest.approx(1e6 * wake_settle(0.2e-6), abs=0.015)
+    assert down.margin_us == pytest.approx(1e6 * (RESET_VALID - PD_FALL - wake_settle(0.2e-6)), abs=0.015)
+    assert down.margin_us < 0
+
+
+def test_pd_that_rises_instead_of_falling():
+    columns = record()
+    columns["pd_line"] = columns["supply"] - columns["pd_line"]
+    with pytest.raises(MeasureError, match="pd shows rise"):
+        powered_down(columns)
+
+
+def test_enable_that_falls_instead_of_rising():
+    columns = record()
+    columns["enable_line"] = columns["supply"] - columns["enable_line"]
+    with pytest.raises(MeasureError, match="enable shows .*fall; expected one rise"):
+        powered_down(columns)
+
+
+def test_pd_that_falls_before_enable_rises():
+    with pytest.raises(MeasureError, match="before enable rises"):
+        powered_down(record(pd_fall=1.3e-6))
+
+
+def test_enable_that_rises_during_the_ramp():
+    with pytest.raises(MeasureError, match="before the supply has ramped"):
+        powered_down(record(enable_rise=0.5e-6))
+
+
+def test_record_without_pd(tmp_path):
+    columns = record()
+    del columns["pd_line"]
+    result = run(write(tmp_path / "mixed.dat", columns), "--gains", *ORDER)
+    assert result.returncode != 0
+    assert "no column pd_line" in result.stderr
+    assert "gain_2" not in result.stdout
 
 
 @pytest.mark.parametrize("tol", [1e-3, 1e-2])
