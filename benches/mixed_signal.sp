@@ -23,7 +23,7 @@ xbufpd pin_pd logic_pd vdd 0 sg13g2_buf_1
 * gain codes 00, 10 and 01 then each loaded for one cycle, 3.85 us apart
 * each window holds valid, 0.5 us of plateau before the input turns over and 1.6 us after it
 * a 0.2 us supply ramp moved the first window's settling by 15 ns at slow_hot, so the 1 us ramp stays
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+vrun run 0 pwl(0 0 0.5n 0 0.501n {vdd})
 vrst rst_n 0 pwl(0 0 1.025u 0 1.026u {vdd})
 venable enable 0 pwl(0 0 2.025u 0 2.026u {vdd})
 vcode1 code1 0 pwl(0 0 19.275u 0 19.276u {vdd} 23.125u {vdd} 23.126u 0)
@@ -34,10 +34,19 @@ vload load 0 pwl(0 0 15.475u 0 15.476u {vdd} 15.525u {vdd} 15.526u 0
 
 * rtl through icarus
 * every bridge delay and edge is set here, since xspice defaults them all to 1 ns
-ain [clk rst_n code1 code0 load enable] [clk_d rst_n_d code1_d code0_d load_d enable_d] logic_in
+ain [run rst_n code1 code0 load enable] [run_d rst_n_d code1_d code0_d load_d enable_d] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+* The clock is a digital ring, rising at 50.51 ns and every 50 ns after it. An analog
+* pulse source with 1 ns edges cost four times the CPU, since it held the analog steps
+* to its edges through every wait.
+aclock [run_d clk_d] clk_d clock_ring
+.model clock_ring d_nand rise_delay=25n fall_delay=25n
+
+* The logic's outputs follow each clock edge by 15 ns, more than the 10 ns step limit of
+* the transient, so icarus never hands back an output in the past. That would cut the
+* analog step short, and a failed retry then ends in a time reversal that icarus cannot undo.
 alogic [clk_d rst_n_d code1_d code0_d load_d enable_d] [sel2_d sel1_d sel0_d valid_d error_d pd_d] gain_ctrl
-.model gain_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cusp_gain_ctrl.vvp"] delay=0.2n
+.model gain_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cusp_gain_ctrl.vvp"] delay=15n
 aout [sel2_d sel1_d sel0_d valid_d error_d pd_d] [logic_sel2 logic_sel1 logic_sel0 valid code_error logic_pd] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=0.2n t_fall=0.2n
 
