@@ -48,9 +48,11 @@ cusp_gain_ctrl, the gain-select logic, is synthesisable SystemVerilog on the 1.2
 | rst_n | input | 1 | asynchronous reset, active low, selects gain 4; its release passes a two-flop synchroniser, so loads count from the third rising edge of clk after rst_n rises |
 | gain_code | input | 2 | 00 gain 2, 01 gain 4, 10 gain 8, 11 reserved |
 | gain_load | input | 1 | gain_code is taken at the next rising edge of clk |
+| enable | input | 1 | from the chip's power controller, high to run the amplifier; it passes a two-flop synchroniser |
 | sel | output | 3 | sel[0] to sel2 (gain 2), sel[1] to sel4 (gain 4), sel[2] to sel8 (gain 8) |
-| valid | output | 1 | low for 256 cycles after reset (12.8 us) and 32 cycles after each change of gain (1.6 us) |
+| valid | output | 1 | low while pd is high, for 256 cycles after pd falls (12.8 us) and for 32 cycles after each change of gain (1.6 us) |
 | code_error | output | 1 | set by a load of the reserved code, which leaves the gain as it is; cleared by the next load of a valid code |
+| pd | output | 1 | to the pd pin, high in reset and from the third rising edge of clk after enable falls until the third after it rises |
 
 ## Gains
 
@@ -72,7 +74,7 @@ Every ratio is a ratio of whole units of one drawn resistor, so heads and contac
 | cusp_pga_net | circuits/pga_net.spice | two strings of 45 rppd units (2/16.825 um, 2.22 kOhm), transmission-gate switches of 28/0.3 um per device at each tap, Cf of 1.01, 0.60 and 0.29 pF per gain with its switch and a tie to its output when off, gain 2's 20 kOhm and 1.2 pF shaping network switched on both sides and tied across by a transmission gate when off, the select inverters, end dummies |
 | cusp_core | circuits/core.spice, layout/core.py | cusp_ota and cusp_cmfb, with the CMFB output and the load gates on separate pins; the drawn block |
 | cusp_transit | circuits/cusp_transit.spice | the whole amplifier |
-| cusp_gain_ctrl | logic/cusp_gain_ctrl.sv, logic/flow/ | gain-select logic, 18 registers, taken through the kit's OpenROAD flow by logic/flow/run.py |
+| cusp_gain_ctrl | logic/cusp_gain_ctrl.sv, logic/flow/ | gain-select logic and power-down control, 21 registers, taken through the kit's OpenROAD flow by logic/flow/run.py |
 
 Every analog block is transistors, rppd, rhigh and cap_cmim of the kit. cusp_core is drawn (layout/core.py) and every bench simulates its extracted netlist. cusp_bias and cusp_pga_net are simulated from their schematics, where junction areas come from the kit's MOS subcircuit, which computes them from w and ng, and the kit's cparasitic stands for the wire loads of the OTA inputs (30 fF) and the taps (5 fF). The switches and inverters draw no static current, so the supply current does not change with the gain. The logic's current belongs to the digital supply of the chip.
 
