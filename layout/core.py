@@ -21,7 +21,7 @@ spines = {"vcg": [-24.0], "pb": [-22.8], "ring": [-21.6, 21.6], "outp": [-20.4],
 
 
 def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def place(device, x, y, **params):
@@ -149,6 +149,24 @@ def tap(device, x1, x2, y, net, reach=None):
         via(1, point, y + 0.5)
 
 
+def pullup(x, y, side, gate, drop):
+    # a 0.15/0.13 um pmos at (x, y), or turned half a turn about that corner's image for side -1, with its gate
+    # taken in poly to a contact at height gate and on to metal4 a further drop below or above
+    if side > 0:
+        place("pmos", x, y, w="0.15u", l="0.13u", ng=1)
+    else:
+        cell = layout.create_cell("pmos", "SG13_dev", {"w": "0.15u", "l": "0.13u", "ng": 1})
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R180, pya.DVector(x, y))))
+    centre = x + 0.435 * side
+    edge = y + 0.405 * side
+    box("poly", centre - 0.065, min(edge, gate), centre + 0.065, max(edge, gate))
+    box("poly", centre - 0.15, gate - 0.15, centre + 0.15, gate + 0.15)
+    box("cont", centre - 0.08, gate - 0.08, centre + 0.08, gate + 0.08)
+    stack(1, 3, centre, gate)
+    box("m3", centre - 0.2, min(gate, gate + drop) - 0.2, centre + 0.2, max(gate, gate + drop) + 0.2)
+    via(3, centre, gate + drop, 0.2)
+
+
 def serpentine(device, x, y, count, step, width, length):
     for index in range(count):
         place(device, x + step * index, y, w=f"{width:g}u", l=f"{length:g}u")
@@ -247,6 +265,12 @@ mos("pmos", 0, y, 4.8, 1, columns, ["cm1"] * 18, {"n1": 0.6, "n2": 2.4, "vdd": 4
     reach={"cm1": [-20, 20], "vdd": [-20.3, 20.3]})
 ends("pmos", 0, y, 4.8, 1, 18, "vdd")
 mos("pmos", -30, y, 4, 1, ["pb", "vdd", "vcg"], ["pb", "pb"], {"pb": 0.6, "vcg": 3.4}, "pb", straps={"vdd": "tie"})
+pullup(-35.2, y, 1, y + 1.4, 7.35)
+box("m1", -35.13, y - 1.6, -32.3, y - 1.3)
+box("m1", -35.13, y - 1.6, -34.97, y + 0.1)
+box("m1", -34.56, y + 0.1, -34.4, y + 0.6)
+via(1, -34.48, y + 0.6)
+box("m2", -34.78, y + 0.3, -31.5, y + 0.9)
 y += 8.0
 
 # cross-coupled pair, one finger each, drains strapped to the gate contact of their own net
@@ -255,6 +279,17 @@ tap("ntap1", -18.5, 18.5, y - 1.95, "vdd", reach=[-20.3, 20.3])
 mos("pmos", 0, y, 1.5, 1, ["n1", "vdd", "n2"], ["n2", "n1"], {"vdd": 0.75}, "n2", "n1",
     reach={"n1": [-19.2, 4.14], "n2": [-4.14, 19.2]}, straps={"n1": "under", "n2": "over"}, half=0.15)
 ends("pmos", 0, y, 1.5, 1, 2, "vdd")
+
+# power-down pull-ups on n1 and n2, each the other turned half a turn about the row centre as the row's own
+# n1 and n2 tracks are, with pdb on a metal4 strap across the whole block
+rows["cross"] = y
+for side in (1, -1):
+    pullup(-8.0 * side, y + 0.75 - 0.75 * side, side, y + 0.75 + 1.125 * side, -1.125 * side)
+    box("m1", -7.93 * side, y + 0.75 - 1.125 * side, -7.77 * side, y + 0.75 - 0.6 * side)
+    via(1, -7.85 * side, y + 0.75 - 1.125 * side)
+    box("m1", -7.36 * side, y + 0.75, -7.2 * side, y + 0.75 - 0.6 * side)
+    via(1, -7.28 * side, y + 0.75)
+box("m4", -43.3, y + 0.55, 43.3, y + 0.95)
 y += 4.7
 
 # cmfb diodes and vcmfb loads, two rows each with the halves swapped
@@ -343,6 +378,7 @@ for x in spines["ring"]:
 for net in ["in_p", "in_n", "outp", "outn", "vocm", "vcmfb_out", "vcmfb_in", "vbn", "vdd", "vss"]:
     name, x1, x2, level = next(one for one in tracks if one[0] == net)
     top.shapes(layout.layer(10, 25)).insert(pya.DText(net, pya.DTrans(pya.DVector((x1 + x2) / 2, level))))
+top.shapes(layout.layer(50, 25)).insert(pya.DText("pdb", pya.DTrans(pya.DVector(-42.9, rows["cross"] + 0.75))))
 
 os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
 layout.write(gds)
