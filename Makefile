@@ -8,6 +8,8 @@ DEPS := build/.deps
 comma := ,
 space := $(subst ,, )
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := cusp_core cusp_bias
 
 .PHONY: test unit signoff tt pair-caps hysteresis-samples headroom devices first-pass rule-ota crossings gds layout-png plots yield figures logic flow
 
@@ -56,8 +58,15 @@ build/cosim/cusp_gain_ctrl.vvp: logic/cusp_gain_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s cusp_gain_ctrl -o $@ $<
 
+# each drawn block and its LEF abstract, written by Magic from the GDS
 gds:
 	$(KLAYOUT) -r layout/core.py
+	$(KLAYOUT) -r layout/bias.py
+	mkdir -p build/lef
+	for cell in $(DRAWN); do \
+	  CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$$cell.log 2>&1 || exit 1; \
+	  grep -q "^MACRO $$cell" build/lef/$$cell.lef || { echo "make gds: no LEF for $$cell, see build/lef/$$cell.log" >&2; exit 1; }; \
+	done
 
 # extracted capacitance of each pair of the drawn core, side by side
 pair-caps: $(DEPS) gds
