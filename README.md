@@ -66,7 +66,7 @@ Every ratio is a ratio of whole units of one drawn resistor, so heads and contac
 
 | block | file | contents |
 |---|---|---|
-| cusp_bias | circuits/bias.spice | nMOS diode for the bench current, with an RC filter on vbn |
+| cusp_bias | circuits/bias.spice, layout/bias.py | nMOS diode for the bench current, with an RC filter on vbn, the power-down shunt, clamp and inverter; the drawn block |
 | cusp_ota | circuits/ota.spice | nMOS input pair and tail, split pMOS loads with a cross-coupled pair, pMOS second stage with nMOS sinks, Cc per side fed back through a common-gate nMOS buffer |
 | cusp_cmfb | circuits/cmfb.spice | rhigh sense resistors bypassed by cap_cmim, nMOS error pair with diode loads |
 | cusp_pga_net | circuits/pga_net.spice | two strings of 45 rppd units (2/16.825 um, 2.22 kOhm), transmission-gate switches of 28/0.3 um per device at each tap, Cf of 1.01, 0.60 and 0.29 pF per gain with its switch and a tie to its output when off, gain 2's 20 kOhm and 1.2 pF shaping network switched on both sides and tied across by a transmission gate when off, the select inverters, end dummies |
@@ -74,7 +74,7 @@ Every ratio is a ratio of whole units of one drawn resistor, so heads and contac
 | cusp_transit | circuits/cusp_transit.spice | the whole amplifier |
 | cusp_gain_ctrl | logic/cusp_gain_ctrl.sv, logic/flow/ | gain-select logic, 18 registers, taken through the kit's OpenROAD flow by logic/flow/run.py |
 
-Every analog block is transistors, rppd, rhigh and cap_cmim of the kit. cusp_core is drawn (layout/core.py) and every bench simulates its extracted netlist. cusp_bias and cusp_pga_net are simulated from their schematics, where junction areas come from the kit's MOS subcircuit, which computes them from w and ng, and the kit's cparasitic stands for the wire loads of the OTA inputs (30 fF) and the taps (5 fF). The switches and inverters draw no static current, so the supply current does not change with the gain. The logic's current belongs to the digital supply of the chip.
+Every analog block is transistors, rppd, rhigh and cap_cmim of the kit. cusp_core and cusp_bias are drawn (layout/core.py, layout/bias.py) and every bench simulates their extracted netlists. cusp_pga_net is simulated from its schematic, where junction areas come from the kit's MOS subcircuit, which computes them from w and ng, and the kit's cparasitic stands for the wire loads of the OTA inputs (30 fF) and the taps (5 fF). The switches and inverters draw no static current, so the supply current does not change with the gain. The logic's current belongs to the digital supply of the chip.
 
 ## Layout
 
@@ -106,17 +106,17 @@ The dummy fingers have the width and length of the row they end, with gate, sour
 
 The second stage's ntap strips sit 0.15 um lower than the other rows', so the gate tracks above and below a row lie equally far from vdd. With five rows, n1 has its gate track below the row three times and n2 twice, and without that shift n1 carried 3.5 fF more to vdd than n2.
 
-The cm1 track runs over the n-well from one resistor end to the other, between the local loads' vdd track and the vdd tie track of the next row. The cross-coupled row leaves the span from 6 to 12 um on either side of the centre free for the power-down pull-ups on n1 (left, over the n1 gate track) and n2 (right, under the n2 gate track).
+The cm1 track runs over the n-well from one resistor end to the other, between the local loads' vdd track and the vdd tie track of the next row. The power-down pull-ups xmpu1 and xmpu2 stand in the cross-coupled row, xmpu1 at x = -8 um over the n1 gate track and xmpu2 at +8 um under the n2 gate track, each the other turned half a turn about the row's centre as the row's own n1 and n2 tracks are. xmpu3 stands at the left end of the local-load row beside xmbp, its drain on the pb track. pdb runs on one Metal4 strap across the whole width of the block at the cross-coupled row, so that it crosses the spines of every pair alike, and is labelled on Metal4 at the left edge.
 
 `python -m cusp_transit.pair_caps build/extracted/cusp_core.spice` compares the extracted wiring capacitance of each pair (total, and coupling to vdd, vss and vbn), and fails when a row differs by more than 2 % and 1 fF. Every row is within both.
 
 | pair | total fF | to vdd fF | to vss fF | to vbn fF |
 |---|---|---|---|---|
 | in_p, in_n | 84.38, 84.51 | 0.09, 0.07 | 55.43, 55.45 | 0, 0 |
-| n1, n2 | 327.24, 326.45 | 190.83, 190.23 | 5.33, 5.19 | 1.35, 1.25 |
-| outp, outn | 239.73, 239.13 | 60.79, 60.89 | 53.86, 54.43 | 19.50, 19.50 |
-| x1, x2 | 36.05, 36.31 | 3.03, 3.03 | 8.51, 8.56 | 0.95, 1.13 |
-| vcmfb_out, dref | 66.05, 66.37 | 33.75, 33.72 | 1.86, 2.22 | 0, 0 |
+| n1, n2 | 327.53, 326.69 | 190.80, 190.21 | 5.06, 4.92 | 1.35, 1.25 |
+| outp, outn | 239.81, 239.21 | 60.79, 60.89 | 53.86, 54.43 | 19.50, 19.50 |
+| x1, x2 | 36.13, 36.39 | 3.03, 3.03 | 8.51, 8.56 | 0.95, 1.13 |
+| vcmfb_out, dref | 66.23, 66.55 | 33.75, 33.72 | 1.86, 2.22 | 0, 0 |
 
 cm1 has 0.11 fF to vss and 23.4 fF to vdd (28.1 fF in all, with 2.0 fF to n1 and 2.2 fF to n2). Each segment of xrc1 and xrc2 is extracted with its body on vdd and each segment of xrs1 and xrs2 with its body on vss. lvs does not compare that terminal, so the extracted netlist was read for it.
 
@@ -125,6 +125,16 @@ From the last `signoff run signoff/cusp_core.toml` (the fresh-clone CI run of co
 | corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | core open-loop gain, dB (at least 62) | 67.7 | 69.2 | 63.2 | 72.3 | 64.5 |
+
+With the pull-ups drawn, `signoff run signoff/cusp_core.toml` passes again: lvs matches 38 devices and 11 ports, the area is unchanged, the wiring capacitance is 2,089 fF, the LEF holds 11 pins on a block of 86.6 by 196.98 um, the core open-loop gain is 63.2 dB or more, and lvs still catches the layout fault.
+
+layout/bias.py draws cusp_bias in 938 um2 (cusp_bias.area_um2), 34.66 by 27.33 um in its LEF. The diode stands in two rows at the bottom, each a dummy, two 4 um fingers of xmb1 at l = 8 um and a dummy, with gate, source and drain of the dummies on vss and every source tied down to the row's ptap1. The filter resistor lies above the rows as four 19 um rppd segments in series, and the filter capacitor covers both with its bottom plate on vss. The power-down devices and the inverter stand at the right edge, which faces the core, on one pd gate line, with xmip in an n-well of its own beside its ntap1. Every pin (iref, vbn, pdb, pd, vdd, vss) is labelled on metal in the top cell, vbn, pdb, pd and vdd at the right edge and iref and vss at the bottom edge. Everything above the rows is drawn relative to the diode's finger width, so that the diode fault widens both views alike.
+
+The bias row holds vbn of the drawn bias alone (benches/bias_vbn.sp, 10 uA into iref with pd low) between 260 and 420 mV at every corner. The schematic and the extracted block give the same figures. `signoff run signoff/cusp_bias.toml` passes, with lvs matching 7 devices and 6 ports, 54.6 fF of wiring, 6 pins in the LEF, and the diode fault caught by the vbn row at every corner (81 to 230 mV).
+
+| corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| vbn, mV (260 to 420) | 358.2 | 404.7 | 375.8 | 338.3 | 308.1 |
 
 The specification's IHP note asks for a script of the project's own that measures LU.b (every N+ area within 20 um of a substrate tie) and the wide-metal spacing rules. The kit's KLayout DRC deck, which signoff's drc runs on cusp_core, holds them as rules of its own, read from the deck: LU.b (20 um) in its latch-up rules, M1.e (0.22 um beside a line wider than 0.3 um over a run above 1 um) and M1.f (0.6 um where width and run pass 10 um) in its Metal1 rules, and M2.e to M5.e (0.24 um beside a line wider than 0.39 um) and M2.f to M5.f (0.6 um) in its rules for Metal2 to Metal5. The 5 um TopMetal2 rule is TM2.bR, one of the deck's recommended rules, and cusp_core draws no TopMetal2. The project writes no check that the sign-off command makes, so no such script exists, and signoff's drc is the check that covers the rules.
 
@@ -233,7 +243,7 @@ The whole amplifier with its logic (mixed_signal, RTL in d_cosim beside the extr
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. `signoff run signoff/cusp_transit.toml` runs every bench at every corner on the extracted core and holds each figure to the locked limits in signoff/cusp_transit.limits.toml. The project's own rows are in signoff/cusp_transit.toml (the gain-4 amplifier, the model and the block sigmas), signoff/rows/gains.toml (gains 2 and 8), signoff/rows/logic.toml (the logic's bench and flow) and signoff/rows/system.toml (the amplifier with its logic, and the overload, rejection, hysteresis and source benches), which it includes. `signoff run signoff/cusp_core.toml` holds the drawn core to drc, lvs and extraction and to its open-loop gain row, and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make signoff` prints first.
+The project needs `signoff`, the sign-off tool installed on the machine. `signoff run signoff/cusp_transit.toml` runs every bench at every corner on the extracted core and holds each figure to the locked limits in signoff/cusp_transit.limits.toml. The project's own rows are in signoff/cusp_transit.toml (the gain-4 amplifier, the model and the block sigmas), signoff/rows/gains.toml (gains 2 and 8), signoff/rows/logic.toml (the logic's bench and flow) and signoff/rows/system.toml (the amplifier with its logic, and the overload, rejection, hysteresis and source benches), which it includes. `signoff run signoff/cusp_core.toml` holds the drawn core to drc, lvs and extraction and to its open-loop gain row, and plants the layout fault. `signoff run signoff/cusp_bias.toml` does the same for the drawn bias, with its vbn row and the diode fault. Both hold each block's LEF to its layout. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make signoff` prints first.
 
 CI (.ci/run) installs what is missing, runs `make tt`, then `make test`. On a fresh clone of commit ec5fc9c with an empty HOME and CI=true, on 8 cores beside another simulation, it passed in 20.7 min and took 105.7 CPU-minutes as `time` printed them (user 103.5, sys 2.2), against 163 CPU-minutes before the benches were shortened, within the 120 CPU-minutes that a 2-core machine allows in CI's two hours. The benches were made shorter, never by dropping a row, corner, gain or sample: the hysteresis bench sweeps once up and down in one DC analysis instead of two fine sweeps, the mixed-signal bench loads its gains 3.85 us apart instead of 4.6 us and saves only the nets it reads, the transient and settling benches use longer maximum steps and shorter spans where the figure did not move, and the benches start from node sets near their operating point.
 
@@ -250,7 +260,7 @@ make test    # unit tests, make gds, the pair comparison, then signoff run on ea
 
 | target | what it does |
 |---|---|
-| `make gds` | draws cusp_core into build/gds/cusp_core.gds |
+| `make gds` | draws cusp_core and cusp_bias into build/gds/ and writes their LEF abstracts into build/lef/ with Magic |
 | `make pair-caps` | extracts the drawn core with `signoff extract` and compares the capacitance of each pair with cusp_transit/pair_caps.py; `make test` runs it |
 | `make layout-png` | writes doc/cusp_core_layout.png from the GDS with layout/png.py |
 | `make logic` | the logic's self-checking testbench and reset test in Icarus, with their counts |
