@@ -2,7 +2,8 @@ vbn of cusp_bias alone at 10 uA with pd low
 .param iref_ua=10
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref 0 iref pwl(0 0 1u {iref_ua * 1e-6})
-vpd pd 0 0
+.param pd=0
+vpd pd 0 {pd * vdd}
 xbias iref vbn pdb pd vdd 0 cusp_bias
 
 .options method=gear reltol=1e-4

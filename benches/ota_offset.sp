@@ -1,7 +1,6 @@
 input-referred offset of the ota alone, in a loop of ideal resistors
 .param gain=4
 .include $ROOT/benches/fixture.spice
-.include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/core.spice
 
 vdd vdd 0 {vdd}

@@ -33,7 +33,7 @@ xm6 outp n1 vdd vdd sg13_lv_pmos w=720u l=1u ng=150
 xm8 outn n2 vdd vdd sg13_lv_pmos w=720u l=1u ng=150
 
 * sinks, 5x the bias unit
-* the bias diode sits near 0.45 V and the sinks near 0.6 V, so the cmfb absorbs the
+* the bias diode sits near 0.36 V and the sinks near 0.6 V, so the cmfb absorbs the
 * few percent of ratio error that the unequal vds leaves
 xm7 outp vbn vss vss sg13_lv_nmos w=80u l=8u ng=20
 xm9 outn vbn vss vss sg13_lv_nmos w=80u l=8u ng=20
