@@ -4,7 +4,8 @@
 xmb1 iref vbn vss vss sg13_lv_nmos w=16u l=8u ng=4
 
 * gate filter on vbn
-* 20 kohm into the 1 pF here and about 2,100 um2 of l=8u mirror gates, a pole near 0.8 MHz
+* 20 kohm into the 1 pF here and about 2,100 um2 of l=8u mirror gates, near 16 pF in all,
+* a pole near 0.5 MHz
 xrf iref vbn vss rppd w=1u l=76u
 xcf vbn vss cap_cmim w=26u l=26u
 
