@@ -1,0 +1,135 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests" / "cases" / "power_down_standin.spice"
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S*)$")
+PSP = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
+
+# the stand-in's output time constant, its pd current and its common-mode drop
+TAU_US = 0.1
+IDD_PD_UA = 0.25
+VOC_PD = 0.52
+REST_OHM = 30e3
+
+
+def run_bench(tmp_path, gain, standin=None):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "circuits").mkdir()
+    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
+    text = STANDIN.read_text() if standin is None else standin
+    (tmp_path / "circuits" / "cusp_transit.spice").write_text(text)
+    (tmp_path / "circuits" / "core.spice").write_text("\n")
+
+    # the stand-in's shunt is a kit device, so the kit's psp103 is loaded as signoff loads it
+    (tmp_path / ".spiceinit").write_text(f"osdi {Path(os.environ['PDK_ROOT']) / PSP}\n")
+
+    # as signoff runs a deck: vdd after the title, a row's gain after the body
+    lines = (ROOT / "benches" / "power_down.sp").read_text().replace("$ROOT", str(tmp_path)).splitlines()
+    assert lines[-1].strip() == ".end"
+    deck = tmp_path / "run.sp"
+    deck.write_text("\n".join([lines[0], ".param vdd=1.2"] + lines[1:-1] + [f".param gain={gain}", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return result, figures
+
+
+def both(value, **tolerance):
+    return [pytest.approx(value, **tolerance)] * 2
+
+
+def on_one_string(standin, side, old, new):
+    """The stand-in with one net of one side's string replaced, the other string as it was."""
+    string = standin[standin.index(".subckt standin_string"):]
+    variant = string.replace("standin_string", f"standin_string_{side}").replace(old, new)
+    assert variant != string.replace("standin_string", f"standin_string_{side}")
+    instance = f"xstr_{side} vss standin_string"
+    return standin.replace(instance, f"{instance}_{side}") + "\n" + variant
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_power_down_figures_of_a_first_order_output(tmp_path, gain):
+    result, figures = run_bench(tmp_path, gain)
+    assert result.returncode == 0, result.stdout + result.stderr
+    vod = gain * (0.1 if gain < 8 else 0.05)
+    assert figures["idd_pd_ua"] == both(IDD_PD_UA, rel=1e-3)
+    assert figures["voc_min_v"] == both(VOC_PD, abs=1e-4)
+    assert figures["out_min_v"] == both(VOC_PD - vod / 2, abs=0.005)
+
+    # pd crosses vdd/2 5 ns after it starts to fall, then 0.1 % of a first-order rise
+    assert figures["wake_up_us"] == both(0.005 + TAU_US * math.log(1e3), abs=0.01)
+    assert figures["node_above_vss_mv"] == both(0, abs=0.05)
+    assert figures["node_below_vdd_mv"] == both(0, abs=0.05)
+
+
+def test_iref_pin_and_shunt(tmp_path):
+    result, figures = run_bench(tmp_path, 4)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["iref_pin_ua"] == both(10, rel=1e-3)
+
+    # what the shunt does not take flows in the stand-in's 30 kOhm
+    pin_mv = figures["iref_pd_mv"][0]
+    assert 0 < pin_mv < 50
+    rest_ua = 1e3 * pin_mv / REST_OHM
+    assert figures["iref_shunt_ua"] == both(figures["iref_pin_ua"][0] - rest_ua, abs=1e-4)
+
+
+def test_lower_output_on_either_side(tmp_path):
+    standin = STANDIN.read_text().replace("bop outp", "bop outn").replace("bon outn", "bon outp")
+    result, figures = run_bench(tmp_path, 8, standin)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["out_min_v"] == both(VOC_PD - 0.2, abs=0.005)
+
+
+@pytest.mark.parametrize("ota, string", [(-0.02, -0.03), (-0.03, -0.02)])
+def test_rail_check_takes_the_lowest_net(tmp_path, ota, string):
+    standin = STANDIN.read_text().replace("rn1 n1 vss 1meg", f"vn1 n1 vss {ota}")
+    standin = on_one_string(standin, "n", "r44 u44 vss 1meg", f"v44 u44 vss {string}")
+    result, figures = run_bench(tmp_path, 4, standin)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["node_above_vss_mv"] == both(-30, abs=0.05)
+    assert figures["node_below_vdd_mv"] == both(0, abs=0.05)
+
+
+@pytest.mark.parametrize("ota, string", [(1.215, 1.225), (1.225, 1.215)])
+def test_rail_check_takes_the_highest_net(tmp_path, ota, string):
+    standin = STANDIN.read_text().replace("rpb pb vss 1meg", f"vpb pb vss {ota}")
+    standin = on_one_string(standin, "p", "r1 u1 vss 1meg", f"v1 u1 vss {string}")
+    result, figures = run_bench(tmp_path, 4, standin)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["node_below_vdd_mv"] == both(-25, abs=0.05)
+    assert figures["node_above_vss_mv"] == both(0, abs=0.05)
+
+
+def test_no_wake_up_figure_when_the_output_ends_elsewhere(tmp_path):
+    # 0.2 % more gain after the wake-up than before it
+    standin = STANDIN.read_text().replace("* (v(inp) - v(inn))", "* (v(inp) - v(inn)) * (time > 5.5u ? 1.002 : 1)")
+    result, figures = run_bench(tmp_path, 4, standin)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "wake_up_us" not in figures
+    assert "ends outside 0.1 %" in result.stdout
+
+
+def test_no_wake_up_figure_when_the_output_moves_before_pd(tmp_path):
+    standin = STANDIN.read_text().replace("* (v(inp) - v(inn))", "* (v(inp) - v(inn)) + 1e4 * time")
+    result, figures = run_bench(tmp_path, 4, standin)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "wake_up_us" not in figures
+    assert "before pd rises" in result.stdout
+
+
+def test_missing_net_is_an_error(tmp_path):
+    # signoff voids a run on any ngspice error
+    standin = STANDIN.read_text().replace("rn1 n1 vss 1meg\n", "")
+    result, _ = run_bench(tmp_path, 4, standin)
+    assert re.search(r"error.*n1", result.stdout + result.stderr, re.I)
