@@ -78,7 +78,6 @@ set inner = ( $inner xnet.selb2 xnet.selb4 xnet.selb8 )
 set units = ( 1 2 3 4 6 7 8 10 11 12 13 14 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 )
 set units = ( $units 31 32 33 34 35 36 37 38 39 40 41 42 43 44 )
 
-let pd_high = (time ge 0.5u) * (time le 5.5u)
 let from_rise = time ge 0.5u
 let after_fall = time gt 5.5u
 
@@ -108,33 +107,16 @@ foreach k 1 2
   echo "out_min_v = $&out_min"
 
   * every net against both rails, from pd rising to the end of the wake-up
+  set nets = ( $outp $outn $iref )
+  foreach node $inner
+    set nets = ( $nets {$amp}.{$node} )
+  end
+  foreach unit $units
+    set nets = ( $nets {$amp}.xnet.xstr_p.u{$unit} {$amp}.xnet.xstr_n.u{$unit} )
+  end
   let lowest = 10
   let below_vdd = 10
-  foreach node $inner
-    let volts = v({$amp}.{$node})
-    let low = vecmin(volts + 10 * (1 - from_rise))
-    let margin = vecmin(v($supply) - volts + 10 * (1 - from_rise))
-    if low lt lowest
-      let lowest = low
-    end
-    if margin lt below_vdd
-      let below_vdd = margin
-    end
-  end
-  foreach side p n
-    foreach unit $units
-      let volts = v({$amp}.xnet.xstr_{$side}.u{$unit})
-      let low = vecmin(volts + 10 * (1 - from_rise))
-      let margin = vecmin(v($supply) - volts + 10 * (1 - from_rise))
-      if low lt lowest
-        let lowest = low
-      end
-      if margin lt below_vdd
-        let below_vdd = margin
-      end
-    end
-  end
-  foreach net $outp $outn $iref
+  foreach net $nets
     let volts = v($net)
     let low = vecmin(volts + 10 * (1 - from_rise))
     let margin = vecmin(v($supply) - volts + 10 * (1 - from_rise))
