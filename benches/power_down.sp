@@ -52,12 +52,13 @@ rpd_step pd_step_s pd_step 1k
 *   string, taps, in_p, in_n, cf and shaping nodes  between the input pins and the outputs
 *   selb2, selb4, selb8  static from the select inverters, which stay powered
 
-.options method=gear reltol=1e-4
+* with the default abstol the extracted run stopped on a too small step as the supply
+* current of the power-down passed through zero
+.options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1
-* the shunt's current is read from its device, so this needs the schematic of cusp_bias
-save all @n.xdut.xbias.xmsh.nsg13_lv_nmos[ids] @n.xhi.xbias.xmsh.nsg13_lv_nmos[ids]
-tran 1n 13.5u 0 5n
+* a 20 ns step moved no figure by more than 0.1 mV or 20 ns from a 5 ns step, at half the cpu
+tran 1n 13.5u 0 20n
 
 * the two amplifiers, vicm 0.6 and 0.8 V
 set amps = ( xdut xhi )
@@ -68,9 +69,10 @@ set irefs = ( iref iref_hi )
 set irefsources = ( viref viref_hi )
 
 * every net of the amplifier that the rail check reads
-set inner = ( xcore.xota.n1 xcore.xota.n2 xcore.xota.cm1 xcore.xota.tail xcore.xota.pb )
-set inner = ( $inner xcore.xota.vcg xcore.xota.ycg xcore.xota.x1 xcore.xota.x2 vcmfb )
-set inner = ( $inner xcore.xcmfb.scm xcore.xcmfb.etail xcore.xcmfb.dref vbn pdb in_p in_n )
+* the drawn core's inner nets carry its extraction's names (xota_n1 for xota.n1)
+set inner = ( xcore.xota_n1 xcore.xota_n2 xcore.xota_cm1 xcore.xota_tail xcore.xota_pb )
+set inner = ( $inner xcore.xota_vcg xcore.xota_ycg xcore.xota_x1 xcore.xota_x2 vcmfb )
+set inner = ( $inner xcore.xcmfb_scm xcore.xcmfb_etail xcore.xcmfb_dref vbn pdb in_p in_n )
 set inner = ( $inner xnet.tp5 xnet.tp9 xnet.tp15 xnet.tn5 xnet.tn9 xnet.tn15 )
 set inner = ( $inner xnet.xcf2_p.mid xnet.xcf2_n.mid xnet.xcf4_p.mid xnet.xcf4_n.mid )
 set inner = ( $inner xnet.xcf8_p.mid xnet.xcf8_n.mid xnet.sh_a xnet.sh_b xnet.sh_c )
@@ -136,26 +138,29 @@ foreach k 1 2
   meas tran idd avg i($supply) from=5u to=5.5u
   meas tran iref_pin avg v($iref) from=5u to=5.5u
   meas tran iref_in avg i($irefsource) from=5u to=5.5u
-  meas tran shunt avg @n.{$amp}.xbias.xmsh.nsg13_lv_nmos[ids] from=5u to=5.5u
   let idd_pd_ua = abs(idd) * 1e6
   let iref_pd_mv = 1000 * iref_pin
   let iref_pin_ua = 1e6 * iref_in
-  let iref_shunt_ua = 1e6 * shunt
   echo "idd_pd_ua = $&idd_pd_ua"
   echo "iref_pd_mv = $&iref_pd_mv"
   echo "iref_pin_ua = $&iref_pin_ua"
-  echo "iref_shunt_ua = $&iref_shunt_ua"
 
   * wake-up, against the output before pd rose
   let error = (vod - vod_before) / abs(vod_before)
   let outside = (abs(error) gt 1e-3) * after_fall
-  let wake_up_us = 1e6 * (vecmax(outside * time) - 5.5u)
   if vod_before_swing gt 1e-4 * abs(vod_before)
     echo "power_down: vod moves by $&vod_before_swing V before pd rises, no wake-up figure"
   else
     if outside[length(outside) - 1] gt 0
       echo "power_down: vod ends outside 0.1 % of $&vod_before V, no wake-up figure"
     else
+      * the band's crossing between the last sample outside and the next
+      let index = vector(length(time))
+      let last = vecmax(outside * index)
+      let before = abs(error[last])
+      let after = abs(error[last + 1])
+      let crossing = time[last] + (time[last + 1] - time[last]) * (before - 1e-3) / (before - after)
+      let wake_up_us = 1e6 * (crossing - 5.5u)
       echo "wake_up_us = $&wake_up_us"
     end
   end

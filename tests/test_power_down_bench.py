@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -10,13 +9,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "power_down_standin.spice"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S*)$")
-PSP = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
 
 # the stand-in's output time constant, its pd current and its common-mode drop
 TAU_US = 0.1
 IDD_PD_UA = 0.25
 VOC_PD = 0.52
 REST_OHM = 30e3
+SHUNT_OHM = 300
 
 
 def run_bench(tmp_path, gain, standin=None):
@@ -26,9 +25,6 @@ def run_bench(tmp_path, gain, standin=None):
     text = STANDIN.read_text() if standin is None else standin
     (tmp_path / "circuits" / "cusp_transit.spice").write_text(text)
     (tmp_path / "circuits" / "core.spice").write_text("\n")
-
-    # the stand-in's shunt is a kit device, so the kit's psp103 is loaded as signoff loads it
-    (tmp_path / ".spiceinit").write_text(f"osdi {Path(os.environ['PDK_ROOT']) / PSP}\n")
 
     # as signoff runs a deck: vdd after the title, a row's gain after the body
     lines = (ROOT / "benches" / "power_down.sp").read_text().replace("$ROOT", str(tmp_path)).splitlines()
@@ -72,16 +68,12 @@ def test_power_down_figures_of_a_first_order_output(tmp_path, gain):
     assert figures["node_below_vdd_mv"] == both(0, abs=0.05)
 
 
-def test_iref_pin_and_shunt(tmp_path):
+def test_iref_pin(tmp_path):
     result, figures = run_bench(tmp_path, 4)
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["iref_pin_ua"] == both(10, rel=1e-3)
-
-    # what the shunt does not take flows in the stand-in's 30 kOhm
-    pin_mv = figures["iref_pd_mv"][0]
-    assert 0 < pin_mv < 50
-    rest_ua = 1e3 * pin_mv / REST_OHM
-    assert figures["iref_shunt_ua"] == both(figures["iref_pin_ua"][0] - rest_ua, abs=1e-4)
+    shunt_mv = 10e-3 * SHUNT_OHM * REST_OHM / (SHUNT_OHM + REST_OHM)
+    assert figures["iref_pd_mv"] == both(shunt_mv, rel=1e-3)
 
 
 def test_lower_output_on_either_side(tmp_path):
@@ -93,7 +85,7 @@ def test_lower_output_on_either_side(tmp_path):
 
 @pytest.mark.parametrize("ota, string", [(-0.02, -0.03), (-0.03, -0.02)])
 def test_rail_check_takes_the_lowest_net(tmp_path, ota, string):
-    standin = STANDIN.read_text().replace("rn1 n1 vss 1meg", f"vn1 n1 vss {ota}")
+    standin = STANDIN.read_text().replace("rn1 xota_n1 vss 1meg", f"vn1 xota_n1 vss {ota}")
     standin = on_one_string(standin, "n", "r44 u44 vss 1meg", f"v44 u44 vss {string}")
     result, figures = run_bench(tmp_path, 4, standin)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -103,7 +95,7 @@ def test_rail_check_takes_the_lowest_net(tmp_path, ota, string):
 
 @pytest.mark.parametrize("ota, string", [(1.215, 1.225), (1.225, 1.215)])
 def test_rail_check_takes_the_highest_net(tmp_path, ota, string):
-    standin = STANDIN.read_text().replace("rpb pb vss 1meg", f"vpb pb vss {ota}")
+    standin = STANDIN.read_text().replace("rpb xota_pb vss 1meg", f"vpb xota_pb vss {ota}")
     standin = on_one_string(standin, "p", "r1 u1 vss 1meg", f"v1 u1 vss {string}")
     result, figures = run_bench(tmp_path, 4, standin)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -130,6 +122,6 @@ def test_no_wake_up_figure_when_the_output_moves_before_pd(tmp_path):
 
 def test_missing_net_is_an_error(tmp_path):
     # signoff voids a run on any ngspice error
-    standin = STANDIN.read_text().replace("rn1 n1 vss 1meg\n", "")
+    standin = STANDIN.read_text().replace("rn1 xota_n1 vss 1meg\n", "")
     result, _ = run_bench(tmp_path, 4, standin)
     assert re.search(r"error.*n1", result.stdout + result.stderr, re.I)

@@ -1,8 +1,8 @@
 * ideal stand-in for the power-down bench test, never part of the ip
-* every net that the bench reads sits at 0 V through 1 Mohm, and the test replaces a resistor
+* every net that the bench reads sits at 0 V through 1 Mohm, the core's under its extracted names, and the test replaces a resistor
 * by a source to move one. pd (above vdd/2) turns the differential output to zero with
 * 100 ns and drops the output common mode by 80 mV; the supply draws 100 uA running and
-* 0.25 uA in power-down. the shunt is a default psp103 nmos from the kit's osdi
+* 0.25 uA in power-down. iref sees 300 ohm of shunt beside 30 kohm
 .subckt cusp_transit inp inn outp outn vocm iref vdd vss sel2 sel4 sel8 pd
 xbias iref vbn pdb pd vdd vss standin_bias
 xcore vss standin_core
@@ -22,36 +22,23 @@ bdd vdd vss i = v(pd) > v(vdd) / 2 ? 0.25u : 100u
 rrest iref vss 30k
 rvbn vbn vss 1meg
 bpdb pdb vss v = v(vdd) - v(pd)
-xmsh iref pd vss vss standin_nmos
+rshunt iref vss 300
 .ends standin_bias
 
-.model standin_psp psp103va type=1
-.subckt standin_nmos d g s b
-nsg13_lv_nmos d g s b standin_psp w=2u l=0.13u
-.ends standin_nmos
-
 .subckt standin_core vss
-xota vss standin_ota
-xcmfb vss standin_cmfb
+rn1 xota_n1 vss 1meg
+rn2 xota_n2 vss 1meg
+rcm1 xota_cm1 vss 1meg
+rtail xota_tail vss 1meg
+rpb xota_pb vss 1meg
+rvcg xota_vcg vss 1meg
+rycg xota_ycg vss 1meg
+rx1 xota_x1 vss 1meg
+rx2 xota_x2 vss 1meg
+rscm xcmfb_scm vss 1meg
+retail xcmfb_etail vss 1meg
+rdref xcmfb_dref vss 1meg
 .ends standin_core
-
-.subckt standin_ota vss
-rn1 n1 vss 1meg
-rn2 n2 vss 1meg
-rcm1 cm1 vss 1meg
-rtail tail vss 1meg
-rpb pb vss 1meg
-rvcg vcg vss 1meg
-rycg ycg vss 1meg
-rx1 x1 vss 1meg
-rx2 x2 vss 1meg
-.ends standin_ota
-
-.subckt standin_cmfb vss
-rscm scm vss 1meg
-retail etail vss 1meg
-rdref dref vss 1meg
-.ends standin_cmfb
 
 .subckt standin_net vss
 rtp5 tp5 vss 1meg
