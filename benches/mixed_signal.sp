@@ -8,8 +8,8 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vcm cm 0 0.7
 
 * +-40 mV differential, turned over once in each gain window so the gain is read free of offset
-vsp sp cm pwl(0 20m 17.725u 20m 17.735u -20m 21.575u -20m 21.585u 20m 25.425u 20m 25.435u -20m)
-vsn sn cm pwl(0 -20m 17.725u -20m 17.735u 20m 21.575u 20m 21.585u -20m 25.425u -20m 25.435u 20m)
+vsp sp cm pwl(0 20m 18.725u 20m 18.735u -20m 22.575u -20m 22.585u 20m 26.425u 20m 26.435u -20m)
+vsn sn cm pwl(0 -20m 18.725u -20m 18.735u 20m 22.575u 20m 22.585u -20m 26.425u -20m 26.435u 20m)
 
 * the fixture's static select and power-down drive is left open, since the logic drives those pins
 xdut inp inn outp outn vocm iref vdd 0 pin_sel0 pin_sel1 pin_sel2 pin_pd cusp_transit
@@ -19,18 +19,18 @@ xbuf2 pin_sel2 logic_sel2 vdd 0 sg13g2_buf_1
 xbufpd pin_pd logic_pd vdd 0 sg13g2_buf_1
 
 * logic stimulus, changing on falling clock edges
-* reset released at 1.025 us and enable raised at 2.025 us, so the power-down shares the start-up wait
+* reset released at 1.025 us and enable raised 2 us later, so the power-down shares the start-up wait
 * gain codes 00, 10 and 01 then each loaded for one cycle, 3.85 us apart
 * each window holds valid, 0.5 us of plateau before the input turns over and 1.6 us after it
 * a 0.2 us supply ramp moved the first window's settling by 15 ns at slow_hot, so the 1 us ramp stays
 vrun run 0 pwl(0 0 0.5n 0 0.501n {vdd})
 vrst rst_n 0 pwl(0 0 1.025u 0 1.026u {vdd})
-venable enable 0 pwl(0 0 2.025u 0 2.026u {vdd})
-vcode1 code1 0 pwl(0 0 19.275u 0 19.276u {vdd} 23.125u {vdd} 23.126u 0)
-vcode0 code0 0 pwl(0 {vdd} 15.425u {vdd} 15.426u 0 23.125u 0 23.126u {vdd})
-vload load 0 pwl(0 0 15.475u 0 15.476u {vdd} 15.525u {vdd} 15.526u 0
-+ 19.325u 0 19.326u {vdd} 19.375u {vdd} 19.376u 0
-+ 23.175u 0 23.176u {vdd} 23.225u {vdd} 23.226u 0)
+venable enable 0 pwl(0 0 3.025u 0 3.026u {vdd})
+vcode1 code1 0 pwl(0 0 20.275u 0 20.276u {vdd} 24.125u {vdd} 24.126u 0)
+vcode0 code0 0 pwl(0 {vdd} 16.425u {vdd} 16.426u 0 24.125u 0 24.126u {vdd})
+vload load 0 pwl(0 0 16.475u 0 16.476u {vdd} 16.525u {vdd} 16.526u 0
++ 20.325u 0 20.326u {vdd} 20.375u {vdd} 20.376u 0
++ 24.175u 0 24.176u {vdd} 24.225u {vdd} 24.226u 0)
 
 * rtl through icarus
 * every bridge delay and edge is set here, since xspice defaults them all to 1 ns
@@ -57,7 +57,7 @@ aout [sel2_d sel1_d sel0_d valid_d error_d pd_d] [logic_sel2 logic_sel1 logic_se
 .control
 set num_threads=1
 save inp inn outp outn vdd valid pin_sel0 pin_sel1 pin_sel2 pin_pd enable
-tran 1n 27.05u 0 10n
+tran 1n 28.05u 0 10n
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let supply = v(vdd)

@@ -240,7 +240,8 @@ flow's own reports for the logic.
    * - d_cosim reported "XSPICE time is behind vtime" with a digital clock
        (d_osc)
      - rejected time steps of the analog solver
-     - the clock is an analog pulse through an adc_bridge
+     - the clock was an analog pulse through an adc_bridge, until the
+       power-down (below)
    * - the mixed-signal run took 7 minutes at a corner
      - no maximum time step, so the solver took 36,000 points
      - a 10 ns maximum step, 3.5 minutes
@@ -348,3 +349,62 @@ gain named, at 1 MHz for the supply rejection.
        branch, so its gain does not show the latch
      - not carried: the 40-sample row at slow_cold stands in signoff/pending
        until a figure that agrees with the sweep is found
+
+Power-down
+----------
+
+Figures from ``signoff sim`` at the corner and gain named, on the extracted
+cusp_core and cusp_bias unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix made then
+   * - with only the iref shunt, the outputs fell to 27.6 mV (outn) and the
+       output common mode to 47.7 mV on entering power-down (schematic,
+       fast_hot, gain 8, vicm 0.6 V, the clamp removed from a scratch copy)
+     - vbn discharges through the 20 kOhm filter into about 16 pF, so the
+       50 uA sinks go on pulling after pdb has turned the second stage off
+     - xmcl clamps vbn itself to vss on the mirrors' side of the filter:
+       0.335 V and 0.526 V there
+   * - bias.spice gave the filter's pole as 8 MHz
+     - the 1 pF of cap_cmim was counted and the 2,080 um2 of l = 8 um mirror
+       gates on vbn were not
+     - an AC run puts the pole at 0.47 to 0.55 MHz (schematic), and the
+       comment gives it
+   * - the power-down bench stopped on "timestep too small" at tt and gain 8
+       once the bias and core were extracted, 0.9 us after pd rose
+     - the supply current of the second amplifier passed through zero in
+       power-down, where the default abstol of 1 pA held the step down
+     - abstol of 0.1 nA, 0.016 uA read in power-down as before
+   * - the power-down bench took 77 CPU-seconds a run on the extracted
+       blocks (9 s on the schematic)
+     - with two extracted amplifiers every step is costly, and the 5 ns step
+       limit set the step through the 13.5 us (65 s of analysis)
+     - a 20 ns step limit, 30 s of analysis and 32 s a run, no figure moved by more than 0.1 mV
+       or 20 ns; the wake-up time is read where the error crosses the band
+       between two samples, not at the last sample outside it
+   * - inner nets of the core (xcore.xota.n1) were not found on the
+       extracted core
+     - the extracted netlist names them with an underscore for the
+       schematic's dot (xota_n1)
+     - the bench reads the extracted names, which is what every run
+       simulates
+   * - the shunt's current, read from its device, had no value once the bias
+       was extracted
+     - the extracted bias renumbers its devices
+     - the bench reads the iref pin's voltage and the current of its source
+   * - the mixed-signal bench with enable cost 28 CPU-seconds a corner on the
+       schematic, against 20 before, and a digital clock ring stopped Icarus
+       with "time reversal" at every output edge
+     - the analog clock's 1 ns edges held the solver to small steps through
+       every wait, and a co-simulation output handed back less than one
+       step after its clock edge cut the analog step short, which a retried
+       step then undid in Icarus
+     - the clock is a d_nand ring and the logic's outputs follow each clock
+       edge by 15 ns, more than the 10 ns step limit: 7.2 s a corner on the
+       schematic and 42 s on the extracted blocks (tt), with the gains and
+       margins within a few nanoseconds of the analog clock's
