@@ -641,9 +641,14 @@ widens the second-stage pMOS to 720 um and keeps the cross-coupled pair.
      - in power-down the new nodes vcg, ycg, pb, x1 and x2 are left undriven
        (vcg still falling at 0.30 V 4.9 us after pd)
      - low
-     - power-down ties vcg to vss through an nMOS on pd, a line in the
-       power-down table
-     - the power-down work, listed in signoff/pending until built
+     - power-down holds pb at vdd through a 0.15/0.13 um pMOS on pdb
+       (xmpu3), which turns xmbp and xmbq off, so vcg and ycg fall through
+       their diodes and xmg1, xmg2 and the sinks xms1, xms2 carry no current;
+       the core has pdb and no pd, so a pMOS on pb takes the place of the
+       nMOS on vcg
+     - power_down_nodes_vss and power_down_nodes_vdd (every net of the
+       amplifier, vcg, ycg, pb, x1 and x2 among them, beyond a rail by
+       11 mV at most at every corner and gain) and power_down_current
 
 Checked there and found sound: 62.9 mV or more of headroom for every other
 device at the corners and crossings, 62.9 mV on the input pair at fs,
@@ -654,3 +659,61 @@ crossings, nor over 40 samples at slow_cold, where twice the cross-coupled
 pair's width latches; start-up within 0.65 us; recovery from a 200 mV
 overdrive at gain 8 in 0.53 us; output CM error of 3.0 to 3.5 mV; supply
 current of 161.4 uA at tt.
+
+Review of the power-down plan
+-----------------------------
+
+The plan's power-down was reviewed before it was built (Design review of the
+cusp-transit plan, Review of the power-down and drawing plan). Figures in the
+last column come from ``signoff sim signoff/cusp_transit.toml power_down`` and
+``mixed_signal`` at the five corners and gains 2, 4 and 8, with cusp_core and
+cusp_bias extracted and cusp_pga_net schematic, and from the last ``signoff
+run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - with only the iref shunt, vbn discharges through the filter's 20 kOhm
+       into its gates, and the sinks pull both outputs nearly to vss after
+       the second stage is off
+     - high
+     - xmcl (1/0.13 um) clamps vbn itself to vss on pd, on the mirrors' side
+       of the filter; bias.spice gives the filter's real pole (0.47 to
+       0.55 MHz in an AC run)
+     - power_down_entry_output and power_down_entry_cm at every corner,
+       gain and input common mode (0.347 V and 0.540 V at worst). One run
+       with the clamp removed from a scratch copy (schematic, fast_hot, gain
+       8, vicm 0.6 V) read 27.6 mV on outn and 47.7 mV of common mode, which
+       both rows fail
+   * - D2
+     - the gain-8 DC loop gain falls short of 45 dB at the hot 1.08 V
+       crossings
+     - high
+     - not closed by the second cut (41.9 to 45.2 dB after four attempts),
+       listed in signoff/pending as crossings_budgets
+     - the Crossings record at gain 8 and dm_loop's DC loop gain
+   * - D3
+     - a power-down window in the mixed-signal bench would cost about 21
+       CPU-minutes
+     - high
+     - the supply current, entry and wake-up come from one plain transient of
+       two amplifiers (benches/power_down.sp); the mixed-signal bench holds
+       enable low for 2 us past the release of reset, so its power-down
+       shares the start-up wait
+     - the power-down rows; mixed_signal_pd_held and mixed_signal_wake_margin
+       at every corner; the CPU figure of CI in the README
+   * - D4
+     - in power-down the iref pin still sinks the bench's 10 uA, about 600
+       times the 16 nA that vdd draws at tt
+     - low
+     - the datasheet gives the iref pin's current beside the vdd figure and
+       says that the chip turns its reference off to reach it
+     - power_down_iref_pin (the pin at 4.7 mV or less with 10.0 uA flowing),
+       the datasheet's operating modes
