@@ -53,7 +53,7 @@ xms1 x1 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2
 xms2 x2 vbn vss vss sg13_lv_nmos w=8u l=8u ng=2
 
 * power-down pull-ups, on while pdb is low
-* n1 and n2 at vdd hold the second-stage pmos off; 0.15/0.13 um leaks about 1 nA off at
+* n1 and n2 at vdd hold the second-stage pmos off; 0.15/0.13 um leaks 0.7 nA off at
 * fast_hot and adds about 0.2 fF, under 2 % of cc
 xmpu1 n1 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xmpu2 n2 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
