@@ -1,14 +1,13 @@
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import standin_run
+
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "power_down_standin.spice"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S*)$")
 
 # the stand-in's output time constant, its pd current and its common-mode drop
 TAU_US = 0.1
@@ -19,25 +18,9 @@ SHUNT_OHM = 300
 
 
 def run_bench(tmp_path, gain, standin=None):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "circuits").mkdir()
-    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
     text = STANDIN.read_text() if standin is None else standin
-    (tmp_path / "circuits" / "cusp_transit.spice").write_text(text)
-    (tmp_path / "circuits" / "core.spice").write_text("\n")
-
-    # as signoff runs a deck: vdd after the title, a row's gain after the body
-    lines = (ROOT / "benches" / "power_down.sp").read_text().replace("$ROOT", str(tmp_path)).splitlines()
-    assert lines[-1].strip() == ".end"
-    deck = tmp_path / "run.sp"
-    deck.write_text("\n".join([lines[0], ".param vdd=1.2"] + lines[1:-1] + [f".param gain={gain}", ".end"]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return result, figures
+    result, figures = standin_run.run_bench("power_down", tmp_path, text, gain)
+    return result, {name: [float(value) for value in values] for name, values in figures.items()}
 
 
 def both(value, **tolerance):

@@ -1,15 +1,14 @@
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import standin_run
+
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "system_standin.spice"
 OVERLOAD_STANDIN = ROOT / "tests" / "cases" / "overload_standin.spice"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S*)$")
 
 # the stand-in's input resistance and supply coupling
 INPUT_OHM = 20e3
@@ -19,26 +18,7 @@ SUPPLY_TO_DM = 0.001
 
 
 def run_bench(name, tmp_path, gain=None, standin=None):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "circuits").mkdir()
-    shutil.copy(ROOT / "benches" / "fixture.spice", tmp_path / "benches")
-    text = STANDIN.read_text() if standin is None else standin
-    (tmp_path / "circuits" / "cusp_transit.spice").write_text(text)
-    (tmp_path / "circuits" / "core.spice").write_text("\n")
-
-    # as signoff runs a deck: vdd after the title, a row's gain after the body
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(tmp_path)).splitlines()
-    assert lines[-1].strip() == ".end"
-    extra = [] if gain is None else [f".param gain={gain}"]
-    deck = tmp_path / "run.sp"
-    deck.write_text("\n".join([lines[0], ".param vdd=1.2"] + lines[1:-1] + extra + [".end"]) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(match.group(2))
-    return result, figures
+    return standin_run.run_bench(name, tmp_path, STANDIN.read_text() if standin is None else standin, gain, timeout=120)
 
 
 def numbers(figures, name):
