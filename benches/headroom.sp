@@ -27,8 +27,10 @@ foreach vicm 0.6 0.8
     let point = point + 1
     set tag = "$&point"
     show n : vds vdss ids > headroom_$tag
-    * the network's switches and inverters are never meant to be saturated
-    echo "switches xdut.xnet.*" >> headroom_$tag
+    * the network's switches and inverters are never meant to be saturated, nor the bias's
+    * power-down devices and inverter, whose on pmos carries its partner's leakage with no vds;
+    * the rest of the bias is its diode, saturated by its own connection
+    echo "switches xdut.xnet.* xdut.xbias.*" >> headroom_$tag
   end
 end
 .endc

@@ -408,3 +408,11 @@ cusp_core and cusp_bias unless the schematic is named.
        edge by 15 ns, more than the 10 ns step limit: 7.2 s a corner on the
        schematic and 42 s on the extracted blocks (tt), with the gains and
        margins within a few nanoseconds of the analog clock's
+   * - the headroom row read -784 mV at fast_hot (gains 2 and 4) in the first
+       CI run with the bias drawn
+     - the inverter's pMOS in the bias, on with no vds, carries its nMOS
+       partner's leakage, which passes the 1 nA at which the row counts a
+       device as conducting at 105 C
+     - the headroom bench names the bias's devices with the network's
+       switches; the rest of the bias is its diode, which its own connection
+       keeps saturated
