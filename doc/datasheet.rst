@@ -14,8 +14,9 @@ outputs through resistors and drives most of each first-stage load. The OTA and 
 block cusp_core. The feedback network cusp_pga_net is a string of 45 rppd units
 per side whose taps reach the OTA inputs through transmission-gate Kelvin
 switches, with one switched Cf per gain and a switched shaping network for
-gain 2. The bias diode cusp_bias and cusp_pga_net are not drawn. The
-gain-select logic cusp_gain_ctrl drives the select lines.
+gain 2. The bias cusp_bias, with its power-down devices, is drawn as well,
+and cusp_pga_net is not drawn yet. The gain-select logic cusp_gain_ctrl drives
+the select lines and the power-down.
 
 Ports
 -----
@@ -172,8 +173,69 @@ Operating conditions
 
 The testbenches drive the inputs through 100 Ohm per side, vocm through
 10 kOhm, and iref from a 10 uA source. The mixed-signal bench drives the
-select lines from the logic through the kit's sg13g2_buf_1 at transistor
-level, the others from a static source through 1 kOhm.
+select lines and pd from the logic through the kit's sg13g2_buf_1 at
+transistor level, the others from a static source through 1 kOhm, with pd low
+except in the power-down bench.
+
+Operating modes
+---------------
+
+The pin pd switches the amplifier between its active mode and power-down.
+cusp_gain_ctrl drives pd, high during reset and while its input enable is low,
+and holds valid low while pd is high and for 256 clock cycles (12.8 us at
+20 MHz) after pd falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - figure
+     - active (pd low)
+     - power-down (pd high)
+     - conditions
+   * - vdd current, tt
+     - 158.1 uA
+     - 0.016 uA
+     - 5 us after pd rises, gains 2, 4 and 8
+   * - vdd current, worst corner
+     - 159.7 uA (fast_cold)
+     - 0.93 uA (fast_hot)
+     - as above
+   * - iref pin
+     - 10 uA into the bias diode at 0.31 to 0.40 V (row bias_vbn)
+     - 10 uA into the shunt at 2.6 to 4.7 mV
+     - 10 uA from the reference
+   * - outputs
+     - vocm plus the differential output
+     - held through each string near the opposite input pin
+     - 
+
+The vdd figures in power-down exclude the iref pin, which still sinks the
+whole reference current through the shunt, about 600 times the vdd current at
+tt. To reach the vdd figure, the chip turns its reference off while the
+amplifier is powered down. In power-down the bias clamps vbn to vss, which
+turns off the tails and sinks, and pull-ups hold the first-stage outputs at
+vdd, which turns off the second stage. The outputs are then held only through
+the feedback strings.
+
+Entering power-down from full-scale input, the output common mode stays at
+0.540 V or more and each output at 0.347 V or more, and no net of the
+amplifier goes beyond a rail by more than 11 mV (rows power_down_entry_cm,
+power_down_entry_output, power_down_nodes_vss and power_down_nodes_vdd, every
+corner, gains 2, 4 and 8, vicm 0.6 and 0.8 V).
+
+Wake-up is the time from the fall of pd to the differential output's return
+within 0.1 % of its value before power-down, after 5 us of power-down with
+the reference running. It is 0.98 us or less (slow_hot, gain 2) against a
+limit of 10 us (row wake_up). vbn recharges through the bias's filter, whose
+pole is near 0.5 MHz, and the common-mode loop starts from a first stage held
+at vdd. The logic's 256-cycle wait leaves 12.0 us or more between the output's
+settling and the rise of valid (row mixed_signal_wake_margin, whole amplifier
+with its logic, enable raised 2 us after the release of reset).
+
+The figures come from the CI run of commit 8f623d4 (benches/power_down.sp and
+benches/mixed_signal.sp, with cusp_core and cusp_bias extracted and
+cusp_pga_net schematic).
 
 Figures
 -------
@@ -217,9 +279,9 @@ configurations (``make signoff``), at the five locked corners:
      - res, cap and hbt bcs
 
 The source column says what each figure is computed on. "extracted" is a
-testbench of the whole amplifier or of the OTA with cusp_core as its
-extracted layout (capacitance only) and cusp_bias and cusp_pga_net as
-schematics, which signoff's report names "schematic" because the run is
+testbench of the whole amplifier or of the OTA with cusp_core and cusp_bias
+as their extracted layouts (capacitance only) and cusp_pga_net as a
+schematic, which signoff's report names "schematic" because the run is
 mixed. "schematic" is a testbench of cusp_pga_net alone. "model" is the
 Python model (below) fed with block runs at the same corner. "RTL" is the
 logic's testbench in Icarus, and "routed" the logic's routed netlist with its
@@ -509,18 +571,22 @@ Area
 The drawn core, cusp_core, is 86.6 um by 196.9 um (17,050 um2 from lvs).
 Its area from the last ``signoff run signoff/cusp_core.toml`` is in the
 figures above. It is drawn by layout/core.py and checked by signoff's drc and
-lvs, and its extraction holds 2,081 fF of wiring capacitance. The first
-drawing was 108.4 um by 183.05 um (19,843 um2).
+lvs, and its extraction holds 2,089 fF of wiring capacitance with the
+power-down pull-ups drawn (86.6 um by 196.98 um in its LEF). The first drawing
+was 108.4 um by 183.05 um (19,843 um2).
 
-cusp_bias and cusp_pga_net are not drawn, so their layout area is not known.
-The sum of their device areas (W times L of each device, with no spacing,
-guard or tie) is 880 um2 for cusp_bias (the 16/8 um diode, a 1/76 um rppd and
-a 26 by 26 um cap_cmim) and 6,737 um2 for cusp_pga_net: 3,172 um2 of rppd
+The bias, cusp_bias, is drawn by layout/bias.py in 938 um2 (34.66 um by
+27.33 um in its LEF), with its filter capacitor over the diode and the
+resistor, and checked by signoff's drc and lvs in signoff/cusp_bias.toml.
+
+cusp_pga_net is not drawn, so its layout area is not known. The sum of its
+device areas (W times L of each device, with no spacing, guard or tie) is
+6,737 um2: 3,172 um2 of rppd
 (92 string units of 2/16.825 um including the two end dummies, and the 1/76.6
 um shaping resistor), 3,328 um2 of cap_cmim (two each of 26, 20 and 14 um
 square for Cf, and the 28 um square shaping capacitor) and 237 um2 of MOS
-gates. The routed gain-select logic holds 2,021 um2 of standard cells in a die
-of 120 by 120 um (flow bench).
+gates. The routed gain-select logic with its power-down control holds
+2,306 um2 of standard cells in a die of 120 by 120 um (flow bench).
 
 Not characterised
 -----------------
