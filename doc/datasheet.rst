@@ -300,11 +300,12 @@ Curves
 
 The curves are drawn by ``make plots`` (doc/plots.py) from ``signoff sim``
 runs of the testbenches closed_loop, dm_loop, cm_loop, settling and noise at
-tt, with gains 2, 4 and 8 overlaid in each figure. cusp_core is simulated as
-its extracted layout and cusp_bias and cusp_pga_net as schematics, and each
-title names the testbench, the corner and the gains. The PNGs are committed
-and the waveforms are not. The PNGs in place were drawn on the second cut of
-the core and its second drawing.
+tt, with gains 2, 4 and 8 overlaid in each figure. cusp_core and cusp_bias
+are simulated as their extracted layouts and cusp_pga_net as a schematic, and
+each title names the testbench, the corner and the gains. The PNGs are
+committed and the waveforms are not. The PNGs in place were drawn on the
+second cut of the core with its power-down pull-ups drawn, and the drawn
+bias.
 
 .. figure:: closed_loop.png
 

@@ -108,7 +108,7 @@ def limit_text(row):
 
 
 # benches that drive the amplifier run at the reset gain unless the row gives one
-GAINLESS = {"logic", "flow", "ratio", "ota_offset", "core_gain", "switch"}
+GAINLESS = {"logic", "flow", "ratio", "ota_offset", "core_gain", "switch", "bias_vbn"}
 SOURCES = {"model": "model", "ratio": "schematic", "switch": "schematic", "logic": "RTL", "flow": "routed"}
 
 
