@@ -86,21 +86,17 @@ def test_rail_check_takes_the_highest_net(tmp_path, ota, string):
     assert figures["node_above_vss_mv"] == both(0, abs=0.05)
 
 
-def test_no_wake_up_figure_when_the_output_ends_elsewhere(tmp_path):
-    # 0.2 % more gain after the wake-up than before it
-    standin = STANDIN.read_text().replace("* (v(inp) - v(inn))", "* (v(inp) - v(inn)) * (time > 5.5u ? 1.002 : 1)")
+# 0.2 % more gain after the wake-up than before it, or an output that drifts before pd rises
+@pytest.mark.parametrize("term, message", [
+    ("* (time > 5.5u ? 1.002 : 1)", "ends outside 0.1 %"),
+    ("+ 1e4 * time", "before pd rises"),
+])
+def test_no_wake_up_figure(tmp_path, term, message):
+    standin = STANDIN.read_text().replace("* (v(inp) - v(inn))", f"* (v(inp) - v(inn)) {term}")
     result, figures = run_bench(tmp_path, 4, standin)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "wake_up_us" not in figures
-    assert "ends outside 0.1 %" in result.stdout
-
-
-def test_no_wake_up_figure_when_the_output_moves_before_pd(tmp_path):
-    standin = STANDIN.read_text().replace("* (v(inp) - v(inn))", "* (v(inp) - v(inn)) + 1e4 * time")
-    result, figures = run_bench(tmp_path, 4, standin)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "wake_up_us" not in figures
-    assert "before pd rises" in result.stdout
+    assert message in result.stdout
 
 
 def test_missing_net_is_an_error(tmp_path):
