@@ -415,4 +415,5 @@ cusp_core and cusp_bias unless the schematic is named.
        device as conducting at 105 C
      - the headroom bench names the bias's devices with the network's
        switches; the rest of the bias is its diode, which its own connection
-       keeps saturated
+       keeps saturated. The diode had set the least margin at ff, 1.08 V,
+       105 C in the Crossings record (80.0 mV, now 83.9 mV from the core)

@@ -597,7 +597,7 @@ The buffer and supply-rejection figures come from ``signoff sim`` on the schemat
    * - single devices, no cascodes, and long channels for gain
      - the output swings from 0.4 V to 0.8 V at 1.08 V, which leaves room for
        one vdsat and its margin below and above it, not two
-     - headroom row (least margin 80 mV at the corners, 50 mV own limit)
+     - headroom row (least margin 83.6 mV at the corners, 50 mV own limit)
    * - input pair 80/4 um at 10 uA, second-stage pMOS 720/1 um at 50 uA
      - a low vgs of the pair and a vsg near 0.35 V of the second stage keep
        the pair in saturation at the gain-8 tap (0.78 V) and 105 C at 1.08 V,
