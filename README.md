@@ -135,7 +135,7 @@ From the last `signoff run signoff/cusp_core.toml` (the fresh-clone CI run of co
 
 layout/bias.py draws cusp_bias in 938 um2 (cusp_bias.area_um2), 34.66 by 27.33 um in its LEF. The diode stands in two rows at the bottom, each a dummy, two 4 um fingers of xmb1 at l = 8 um and a dummy, with gate, source and drain of the dummies on vss and every source tied down to the row's ptap1. The filter resistor lies above the rows as four 19 um rppd segments in series, and the filter capacitor covers both with its bottom plate on vss. The power-down devices and the inverter stand at the right edge, which faces the core, on one pd gate line, with xmip in an n-well of its own beside its ntap1. Every pin (iref, vbn, pdb, pd, vdd, vss) is labelled on metal in the top cell, vbn, pdb, pd and vdd at the right edge and iref and vss at the bottom edge. Everything above the rows is drawn relative to the diode's finger width, so that the diode fault widens both views alike.
 
-The bias row holds vbn of the drawn bias alone (benches/bias_vbn.sp, 10 uA into iref with pd low) between 260 and 420 mV at every corner. The schematic and the extracted block give the same figures. In the CI run of commit 8f623d4, `signoff run signoff/cusp_bias.toml` passes, with lvs matching 7 devices and 6 ports, 54.6 fF of wiring, 6 pins in the LEF on 34.66 by 27.33 um, and the diode fault caught by the vbn row.
+The bias row holds vbn of the drawn bias alone (benches/bias_vbn.sp, 10 uA into iref with pd low) between 260 and 420 mV at every corner. The table gives the extracted block in the CI run of commit 8f623d4. The schematic and the extracted block give the same figures. In the CI run of commit 8f623d4, `signoff run signoff/cusp_bias.toml` passes, with lvs matching 7 devices and 6 ports, 54.6 fF of wiring, 6 pins in the LEF on 34.66 by 27.33 um, and the diode fault caught by the vbn row.
 
 | corner | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -275,7 +275,7 @@ The model's closed-loop gain agrees with the transistors' within 0.06 % at every
 
 The whole amplifier with its logic (mixed_signal, RTL in d_cosim beside the extracted core and bias, select lines and pd through sg13g2_buf_1 at transistor level, a digital clock ring) starts in power-down, raises enable 2 us after the release of reset, then loads gains 2, 8 and 4 at every corner. pd stays within 0.003 % of vdd while enable is low, valid rises 12.0 us or more after the output has woken up to 0.1 % (0.46 to 0.77 us after pd falls), the gain in each window is within 0.63 % of its nominal (slow_hot), and valid rises 1.01 us or more after the output has settled to 0.1 % after each change (rows mixed_signal_pd_held, mixed_signal_wake_margin, mixed_signal_gain_error and mixed_signal_valid_margin, last `signoff run`). The logic's outputs follow each clock edge by 15 ns in this bench, longer than its 10 ns step limit, since an output handed back within a step stopped Icarus (Design failures).
 
-Power-down is judged on one transient of two amplifiers (input common mode 0.6 and 0.8 V) at full-scale input, at every corner and gain (benches/power_down.sp, last `signoff run`). 5 us after pd rises, vdd draws 0.016 uA at tt and 0.93 uA at most (fast_hot), against 0.1 and 5 uA, while the iref pin still sinks the reference's 10 uA at 4.7 mV or less, so the chip turns its reference off to reach the vdd figure. Entering power-down, the output common mode stays at 0.540 V or more and each output at 0.347 V or more, against 0.5 and 0.3 V, and no net of the amplifier goes beyond a rail by more than 10.6 mV. After 5 us of power-down the output is back within 0.1 % of its value in 0.98 us or less (slow_hot, gain 2) against 10 us.
+Power-down is judged on one transient of two amplifiers (input common mode 0.6 and 0.8 V) at full-scale input, at every corner and gain (benches/power_down.sp on the extracted core and bias, last `signoff run`). 5 us after pd rises, vdd draws 0.016 uA at tt and 0.93 uA at most (fast_hot), against 0.1 and 5 uA, while the iref pin still sinks the reference's 10 uA at 4.7 mV or less, so the chip turns its reference off to reach the vdd figure. Entering power-down, the output common mode stays at 0.540 V or more and each output at 0.347 V or more, against 0.5 and 0.3 V, and no net of the amplifier goes beyond a rail by more than 10.6 mV. After 5 us of power-down the output is back within 0.1 % of its value in 0.98 us or less (slow_hot, gain 2) against 10 us.
 
 ## Sign-off
 
